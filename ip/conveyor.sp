@@ -1,0 +1,92 @@
+* ============================================================================
+* conveyor.sp : X stages, Z copies, gain resistors and CMFB
+* ============================================================================
+* Ports beyond the block table: ibcv (bias current, sunk by the bias block),
+* zcm (midpoint of Ro) and cmi (CMFB sense input). zcm and cmi are joined in
+* the channel; they are apart so that a bench can open the CM loop.
+.subckt conveyor n1p n1n xp xn ntail_p ntail_n zp zn zcm cmi ibcv vdd vss
+
+* ---- Bias lines ------------------------------------------------------------
+* PMOS unit 16u/2u carries 10 uA at Vov near 0.3 V
+xmpb   ibcv ibcv vdd  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmb1   nb   ibcv vdd  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmnb   nb   nb   vss  vss  sg13_hv_nmos w=4u   l=2u  ng=1
+* vbnc: cascode gate that holds the X and Z drains near 0.25 V
+xmb2   vbnc ibcv vdd  vdd  sg13_hv_pmos w=8u   l=2u  ng=1
+xmnc   vbnc vbnc vss  vss  sg13_hv_nmos w=2u   l=2.6u ng=1
+* vbpc: PMOS cascode gate that leaves 0.45 V across the sources
+xmb3   vbpc nb   vss  vss  sg13_hv_nmos w=2u   l=2u  ng=1
+xmpc   vbpc vbpc vdd  vdd  sg13_hv_pmos w=2u   l=3.2u ng=1
+
+* ---- Tails, 24 uA ------------------------------------------------------------
+* 12 uA a pair device: the pair and its mirror set the white noise floor
+xmtp   ntail_p ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
+xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
+
+* ---- X stage, plus side ------------------------------------------------------
+* 45 uA source; NMOS at Vov 0.15 V (gm near 0.6 mS, Rx under 6 ohm in the loop),
+* L 4 um because its noise current reaches the input through Ri/2
+xmsp   sp   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
+xmscp  xp   vbpc sp   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
+xmxcp  xp   vbnc ap   vss  sg13_hv_nmos w=80u  l=1u  ng=8
+xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+* Miller cap: in common mode Ri carries nothing and X is a high-impedance
+* second pole, so the X loop needs pole splitting to be stable
+xccp   xp   n1p  cap_cmim w=36u l=36u
+
+* ---- Z copy, plus side -------------------------------------------------------
+* same devices and cascode gates as the X stage, so the copy's drain tracks ap
+xmzcp  zp   vbnc azp  vss  sg13_hv_nmos w=80u  l=1u  ng=8
+xmznp  azp  n1p  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+xmzsp  bzp  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
+xmzfp  bzp  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
+xmzpp  zp   vbpc bzp  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
+
+* ---- X stage, minus side -----------------------------------------------------
+xmsn   sn   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
+xmscn  xn   vbpc sn   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
+xmxcn  xn   vbnc an   vss  sg13_hv_nmos w=80u  l=1u  ng=8
+xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+xccn   xn   n1n  cap_cmim w=36u l=36u
+
+* ---- Z copy, minus side ------------------------------------------------------
+xmzcn  zn   vbnc azn  vss  sg13_hv_nmos w=80u  l=1u  ng=8
+xmznn  azn  n1n  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+xmzsn  bzn  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
+xmzfn  bzn  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
+xmzpn  zn   vbpc bzn  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
+
+* ---- Gain resistors ----------------------------------------------------------
+* one unit segment, 2.5 kohm; Ro/2 is ten units in series
+xri    xp   xn   vss  rppd w=2u l=19.1u
+xrop0  zp   rp1  vss  rppd w=2u l=19.1u
+xrop1  rp1  rp2  vss  rppd w=2u l=19.1u
+xrop2  rp2  rp3  vss  rppd w=2u l=19.1u
+xrop3  rp3  rp4  vss  rppd w=2u l=19.1u
+xrop4  rp4  rp5  vss  rppd w=2u l=19.1u
+xrop5  rp5  rp6  vss  rppd w=2u l=19.1u
+xrop6  rp6  rp7  vss  rppd w=2u l=19.1u
+xrop7  rp7  rp8  vss  rppd w=2u l=19.1u
+xrop8  rp8  rp9  vss  rppd w=2u l=19.1u
+xrop9  rp9  zcm  vss  rppd w=2u l=19.1u
+xron0  zn   rn1  vss  rppd w=2u l=19.1u
+xron1  rn1  rn2  vss  rppd w=2u l=19.1u
+xron2  rn2  rn3  vss  rppd w=2u l=19.1u
+xron3  rn3  rn4  vss  rppd w=2u l=19.1u
+xron4  rn4  rn5  vss  rppd w=2u l=19.1u
+xron5  rn5  rn6  vss  rppd w=2u l=19.1u
+xron6  rn6  rn7  vss  rppd w=2u l=19.1u
+xron7  rn7  rn8  vss  rppd w=2u l=19.1u
+xron8  rn8  rn9  vss  rppd w=2u l=19.1u
+xron9  rn9  zcm  vss  rppd w=2u l=19.1u
+
+* ---- Output common-mode loop -------------------------------------------------
+* vdd/2 reference from two equal rppd strings, 6 uA
+xrr1   vdd  vref vss  rppd w=0.5u l=250u
+xrr2   vref vss  vss  rppd w=0.5u l=250u
+* rising cmi steers tail current away from the diode and cuts the Z sources
+xmct   tc   nb   vss  vss  sg13_hv_nmos w=4u   l=2u  ng=1
+xmc1   vcmo vref tc   vss  sg13_hv_nmos w=10u  l=1u  ng=2
+xmc2   vdd  cmi  tc   vss  sg13_hv_nmos w=10u  l=1u  ng=2
+xmcd   vcmo vcmo vdd  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+.ends conveyor

@@ -1,0 +1,53 @@
+* ============================================================================
+* core.sp : input choppers and conveyor input pairs
+* ============================================================================
+* Ports beyond the block table: none. Outer switches so1..so4 (inp->a, inn->b,
+* inp->b, inn->a) and inner phases si1 (straight) and si2 (crossed), each with
+* its complement for the half-size dummies.
+.subckt core inp inn so1 so1b so2 so2b so3 so3b so4 so4b si1 si1b si2 si2b
++ yp yn xp xn ntail_p ntail_n n1p n1n vdd vss
+
+* ---- Outer chopper, 25 kHz -------------------------------------------------
+* W/L 40: Ron 300 ohm at 1.3 V CM, slow; dummies W/2 each side take the charge
+xso1   ca   so1  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo1a  inp  so1b inp  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdo1b  ca   so1b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xso2   cb   so2  inn  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo2a  inn  so2b inn  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdo2b  cb   so2b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xso3   cb   so3  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo3a  inp  so3b inp  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdo3b  cb   so3b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xso4   ca   so4  inn  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo4a  inn  so4b inn  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdo4b  ca   so4b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+
+* ---- Inner chopper, 100 kHz ------------------------------------------------
+xsi1a  yp   si1  ca   vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdi1a  ca   si1b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdi1b  yp   si1b yp   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xsi1b  yn   si1  cb   vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdi1c  cb   si1b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdi1d  yn   si1b yn   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xsi2a  yn   si2  ca   vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdi2a  ca   si2b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdi2b  yn   si2b yn   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xsi2b  yp   si2  cb   vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdi2c  cb   si2b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdi2d  yp   si2b yp   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+
+* ---- Input pairs, PMOS in own wells ----------------------------------------
+* 800 um2 a device for 1/f; W/L 50 keeps 12 uA near weak inversion for gm
+xmyp   n1p  yp   ntail_p ntail_p sg13_hv_pmos w=200u l=4u ng=8
+xmxp   dp   xp   ntail_p ntail_p sg13_hv_pmos w=200u l=4u ng=8
+xmyn   n1n  yn   ntail_n ntail_n sg13_hv_pmos w=200u l=4u ng=8
+xmxn   dn   xn   ntail_n ntail_n sg13_hv_pmos w=200u l=4u ng=8
+
+* ---- Mirror loads ----------------------------------------------------------
+* diode on the X side at Vov 0.15 V, so that the X-side pair drain keeps its
+* headroom at 125 C; L 12 um because their flicker refers to the input as 1/L^2
+xmdp   dp   dp   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
+xmop   n1p  dp   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
+xmdn   dn   dn   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
+xmon   n1n  dn   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
+.ends core

@@ -1,3 +1,30 @@
 * conveyor_dc : Z/X transfer and device headroom over input CM
-* Core and conveyor with the choppers held straight; a stand-in bias current.
-.include $ROOT/benches/stubs_dc.inc
+* Core, conveyors, bias, trim DAC at mid-code and demodulators, all held at
+* phase 1, inputs from DC sources through the sensor's 1 kohm.
+
+* ---- Supplies ----------------------------------------------------------------
+vvdd   vdd  0 {vdd}
+vvddd  vddd 0 {vddd}
+
+* ---- Inputs --------------------------------------------------------------------
+vinp   sensp 0 0.65
+vinn   sensn 0 0.65
+rsenp  sensp inp  1k
+rsenn  sensn inn  1k
+
+* ---- Held gates: phase 1 of both sets, calibration off ----------------------------
+vhi    hi 0 {vdd}
+vlo    lo 0 0
+
+* ---- Channel leaves ----------------------------------------------------------------
+xcore  inp inn hi lo hi lo lo hi lo hi hi lo lo hi yp yn xp xn ntail_p ntail_n
++      n1p n1n vdd 0 core
+xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm ibcv vdd 0 conveyor
+xdem   zp zn outp outn hi lo lo hi hi lo lo hi vdd 0 demod
+xbias  ibcv ibdac vdd 0 bias
+xdac   hi lo lo lo lo lo lo xp xn ibdac vdd 0 trimdac
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.include $ROOT/benches/conveyor_dc.meas
+.end

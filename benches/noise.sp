@@ -7,8 +7,8 @@ vvdd   vdd  0 {vdd}
 vvddd  vddd 0 {vddd}
 
 * ---- Sensor at its DC point, 1 kohm and 1 pF a leg -------------------------------
-vsenp  sensp0 0 {0.65 - 1.8m*(125-27) + 0.5*ln(8)*8.617333e-5*(125+273.15)}
-vsenn  sensn  0 {0.65 - 1.8m*(125-27) - 0.5*ln(8)*8.617333e-5*(125+273.15)}
+bsenp  sensp0 0 v = 0.65 - 1.8m*(temper-27) + 0.5*ln(8)*8.617333e-5*(temper+273.15)
+bsenn  sensn  0 v = 0.65 - 1.8m*(temper-27) - 0.5*ln(8)*8.617333e-5*(temper+273.15)
 vnin   sensp  sensp0 dc 0 ac 1
 rsenp  sensp inp  1k
 csenp  inp   0    1p

@@ -13,7 +13,7 @@ xmb1   nb   ibcv vdd  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
 xmnb   nb   nb   vss  vss  sg13_hv_nmos w=4u   l=2u  ng=1
 * vbnc: cascode gate that holds the X and Z drains near 0.25 V
 xmb2   vbnc ibcv vdd  vdd  sg13_hv_pmos w=8u   l=2u  ng=1
-xmnc   vbnc vbnc vss  vss  sg13_hv_nmos w=2u   l=2.6u ng=1
+xmnc   vbnc vbnc vss  vss  sg13_hv_nmos w=2.4u l=2u  ng=1
 * vbpc: PMOS cascode gate that leaves 0.45 V across the sources
 xmb3   vbpc nb   vss  vss  sg13_hv_nmos w=2u   l=2u  ng=1
 xmpc   vbpc vbpc vdd  vdd  sg13_hv_pmos w=2u   l=3.2u ng=1
@@ -24,20 +24,23 @@ xmtp   ntail_p ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
 xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
 
 * ---- X stage, plus side ------------------------------------------------------
-* 45 uA source; NMOS at Vov 0.15 V (gm near 0.6 mS, Rx under 6 ohm in the loop),
-* L 4 um because its noise current reaches the input through Ri/2
+* 45 uA source; NMOS at Vov near 0.11 V so that the device and its cascode
+* stay saturated with X at 0.35 V and 125 C (gm near 0.7 mS, Rx under 6 ohm)
 xmsp   sp   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscp  xp   vbpc sp   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
-xmxcp  xp   vbnc ap   vss  sg13_hv_nmos w=80u  l=1u  ng=8
-xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+xmxcp  xp   vbnc ap   vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
 * Miller cap: in common mode Ri carries nothing and X is a high-impedance
-* second pole, so the X loop needs pole splitting to be stable
-xccp   xp   n1p  cap_cmim w=36u l=36u
+* second pole, so the X loop needs pole splitting; 5 pF puts the CM unity
+* gain near 8 MHz, well below gm/C of the X node. The 2.5 kohm in series
+* (above 1/gm of the X stage) turns its right-half-plane zero into a left one.
+xccp   xp   ccp  cap_cmim w=57u l=57u
+xrzp   ccp  n1p  vss  rppd w=2u l=19.1u
 
 * ---- Z copy, plus side -------------------------------------------------------
 * same devices and cascode gates as the X stage, so the copy's drain tracks ap
-xmzcp  zp   vbnc azp  vss  sg13_hv_nmos w=80u  l=1u  ng=8
-xmznp  azp  n1p  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+xmzcp  zp   vbnc azp  vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmznp  azp  n1p  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
 xmzsp  bzp  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmzfp  bzp  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
 xmzpp  zp   vbpc bzp  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
@@ -45,13 +48,14 @@ xmzpp  zp   vbpc bzp  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 * ---- X stage, minus side -----------------------------------------------------
 xmsn   sn   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscn  xn   vbpc sn   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
-xmxcn  xn   vbnc an   vss  sg13_hv_nmos w=80u  l=1u  ng=8
-xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
-xccn   xn   n1n  cap_cmim w=36u l=36u
+xmxcn  xn   vbnc an   vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
+xccn   xn   ccn  cap_cmim w=57u l=57u
+xrzn   ccn  n1n  vss  rppd w=2u l=19.1u
 
 * ---- Z copy, minus side ------------------------------------------------------
-xmzcn  zn   vbnc azn  vss  sg13_hv_nmos w=80u  l=1u  ng=8
-xmznn  azn  n1n  vss  vss  sg13_hv_nmos w=160u l=4u  ng=16
+xmzcn  zn   vbnc azn  vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmznn  azn  n1n  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
 xmzsn  bzn  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmzfn  bzn  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
 xmzpn  zn   vbpc bzn  vdd  sg13_hv_pmos w=72u  l=1u  ng=8

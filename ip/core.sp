@@ -36,18 +36,30 @@ xsi2b  yp   si2  cb   vss  sg13_hv_nmos w=18u  l=0.45u ng=2
 xdi2c  cb   si2b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
 xdi2d  yp   si2b yp   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
 
-* ---- Input pairs, PMOS in own wells ----------------------------------------
+* ---- Input pairs, wells on vdd ---------------------------------------------
+* body effect lifts the sources, so the drains keep 0.3 V at 125 C and 0.47 V CM
 * 800 um2 a device for 1/f; W/L 50 keeps 12 uA near weak inversion for gm
-xmyp   n1p  yp   ntail_p ntail_p sg13_hv_pmos w=200u l=4u ng=8
-xmxp   dp   xp   ntail_p ntail_p sg13_hv_pmos w=200u l=4u ng=8
-xmyn   n1n  yn   ntail_n ntail_n sg13_hv_pmos w=200u l=4u ng=8
-xmxn   dn   xn   ntail_n ntail_n sg13_hv_pmos w=200u l=4u ng=8
+xmyp   n1p  yp   ntail_p vdd     sg13_hv_pmos w=200u l=4u ng=8
+xmxp   dp   xp   ntail_p vdd     sg13_hv_pmos w=200u l=4u ng=8
+xmyn   n1n  yn   ntail_n vdd     sg13_hv_pmos w=200u l=4u ng=8
+xmxn   dn   xn   ntail_n vdd     sg13_hv_pmos w=200u l=4u ng=8
 
 * ---- Mirror loads ----------------------------------------------------------
-* diode on the X side at Vov 0.15 V, so that the X-side pair drain keeps its
-* headroom at 125 C; L 12 um because their flicker refers to the input as 1/L^2
-xmdp   dp   dp   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
-xmop   n1p  dp   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
-xmdn   dn   dn   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
-xmon   n1n  dn   vss  vss  sg13_hv_nmos w=90u  l=12u ng=6
+* diode on the X side. The feedback passes the mirror, so its gates stay
+* small; 20 kohm of degeneration (gm R near 2.5) cuts the devices' thermal
+* and flicker noise instead of a long L. The 2 pF bypass (zero at 4 MHz)
+* takes the degeneration away inside the X loop's bandwidth, where it would
+* put a 5 MHz pole on the diode node.
+xmdp   dp   dp   sdp  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xrdp   sdp  vss  vss  rppd w=1u l=77u
+xcdp   sdp  vss  cap_cmim w=36u l=36u
+xmop   n1p  dp   sop  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xrop   sop  vss  vss  rppd w=1u l=77u
+xcop   sop  vss  cap_cmim w=36u l=36u
+xmdn   dn   dn   sdn  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xrdn   sdn  vss  vss  rppd w=1u l=77u
+xcdn   sdn  vss  cap_cmim w=36u l=36u
+xmon   n1n  dn   son  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xron   son  vss  vss  rppd w=1u l=77u
+xcon   son  vss  cap_cmim w=36u l=36u
 .ends core

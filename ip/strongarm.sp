@@ -1,20 +1,22 @@
 * ============================================================================
 * strongarm.sp : StrongARM comparator with SR latch and vddd output
 * ============================================================================
-* The input pair sets the offset: hv NMOS sigma(dVt) is 7 mV um per device,
-* so 72 um2 a side gives about 1.2 mV for the pair. Every node precharges to
+* The input pair sets the offset. With an hv NMOS sigma(dVt) of 7 mV um a
+* device, 72 um2 a side gives about 1.2 mV for the pair. Every node precharges to
 * vdd while strobe_h is low and the tail is off, so no current flows between
 * decisions. The output inverter runs on vddd with hv devices; its PMOS gate
 * sees vdd when off, which the hv oxide allows.
 
 .subckt strongarm outp outn strobe_h cmp_q vdd vddd vss
 
-* tail switch
-xmt    tail  strobe_h vss   vss  sg13_hv_nmos w=4u    l=0.45u ng=1
+* tail switch, weak on purpose
+* A strong tail pulls the pair's sources to vss at once, and the latch NMOS
+* mismatch then refers to the input at 0.31 of its value. At 1u/2u it is 0.08.
+xmt    tail  strobe_h vss   vss  sg13_hv_nmos w=1u    l=2u    ng=1
 
 * input pair, large area for offset
-xmip   dip   outp     tail  vss  sg13_hv_nmos w=12u   l=6u    ng=2
-xmin   din   outn     tail  vss  sg13_hv_nmos w=12u   l=6u    ng=2
+xmip   dip   outp     tail  vss  sg13_hv_nmos w=24u   l=3u    ng=4
+xmin   din   outn     tail  vss  sg13_hv_nmos w=24u   l=3u    ng=4
 
 * regenerative latch
 xmnp   lp    ln       dip   vss  sg13_hv_nmos w=4u    l=2u    ng=1

@@ -1,0 +1,50 @@
+* loop : X follower loops and output CM loop, opened for AC with DC kept
+* The leaves are wired as in the channel, with the phases held at phase 1 and
+* the trim at mid-code. Each X loop opens between the conveyor's X node and
+* the core's feedback gate, the CM loop between zcm and cmi (1 GH and 1 F).
+
+* ---- Supplies ----------------------------------------------------------------
+vvdd   vdd  0 {vdd}
+vvddd  vddd 0 {vddd}
+
+* ---- Sensor at its DC point ------------------------------------------------------
+bsenp  sensp 0 v = 0.65 - 1.8m*(temper-27) + 0.5*ln(8)*8.617333e-5*(temper+273.15)
+bsenn  sensn 0 v = 0.65 - 1.8m*(temper-27) - 0.5*ln(8)*8.617333e-5*(temper+273.15)
+rsenp  sensp inp  1k
+csenp  inp   0    1p
+rsenn  sensn inn  1k
+csenn  inn   0    1p
+
+* ---- Held gates: phase 1 of both sets, calibration off ----------------------------
+vhi    hi 0 {vdd}
+vlo    lo 0 0
+
+* ---- Channel leaves ----------------------------------------------------------------
+xcore  inp inn hi lo hi lo lo hi lo hi hi lo lo hi yp yn xpg xng ntail_p ntail_n
++      n1p n1n vdd 0 core
+xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm cmi ibcv vdd 0 conveyor
+xdem   zp zn outp outn hi lo lo hi hi lo lo hi vdd 0 demod
+xbias  ibcv ibdac vdd 0 bias
+xdac   hi lo lo lo lo lo lo xp xn ibdac vdd 0 trimdac
+xcmp   outp outn lo cmp_q vdd vddd 0 strongarm
+cwxp   xp   0 30f
+cwxn   xn   0 30f
+cwzp   zp   0 30f
+cwzn   zn   0 30f
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* ---- Loop breaks ---------------------------------------------------------------------
+.param ax_p=0 ax_n=0 ax_cm=0 ac_cm=0
+lbxp   xp   xpg  1g
+cbxp   xpg  ixp  1
+vbxp   ixp  0    dc 0 ac {ax_p + ax_cm}
+lbxn   xn   xng  1g
+cbxn   xng  ixn  1
+vbxn   ixn  0    dc 0 ac {ax_n + ax_cm}
+lbcm   zcm  cmi  1g
+cbcm   cmi  icm  1
+vbcm   icm  0    dc 0 ac {ac_cm}
+
+.include $ROOT/benches/loop.meas
+.end

@@ -1,7 +1,8 @@
 * ============================================================================
 * gain.inc : channel with a forced trim code, reading the sensor
 * ============================================================================
-* The deck sets code (0..63) before including this file.
+* The deck sets code (0..63) and drives node cmstep before including this
+* file, and includes its own measurement file after it.
 
 * ---- Supplies, ramped ---------------------------------------------------------
 vvdd   vdd  0 pwl(0 0 10u {vdd})
@@ -9,7 +10,6 @@ vvddd  vddd 0 pwl(0 0 10u {vddd})
 
 * ---- Sensor and phases ---------------------------------------------------------
 .param sensor_k=1 sensor_dv=0 tchop=0
-vcms   cmstep 0 0
 .include $ROOT/benches/sensor.inc
 .include $ROOT/benches/phases.inc
 
@@ -31,4 +31,3 @@ xtsia  inp inn outp outn ph1i ph2i ph1o ph2o cal strobe th t5 t4 t3 t2 t1 t0
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.include $ROOT/benches/gain.meas

@@ -1,0 +1,58 @@
+# ============================================================================
+# Makefile : build, simulate and test the tsia channel
+# ============================================================================
+SHELL         := /bin/bash
+.SHELLFLAGS   := -o pipefail -c
+
+CONFIG  := signoff/tsia.toml
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+BLOCKS  := build/blocks
+
+include rtl/Makefile.inc
+
+.PHONY: all sim blocks known test meas-test pending clean
+
+all: rtl
+
+# ---- Main job at typical -------------------------------------------------------
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) func --corner tt
+
+# ---- Block benches, at the crossings the ranges allow -----------------------------
+# Each run's printout lands in build/blocks/NAME.log; the review table quotes them.
+blocks: rtl
+	@mkdir -p $(BLOCKS)
+	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner tt --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_tt.log
+	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner slow --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_slow.log
+	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner fast --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_fast.log
+	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at temp=-40,27,125 | tee $(BLOCKS)/dac_tt.log
+	$(SIGNOFF) sim $(CONFIG) dac --corner slow --at temp=-40,125 | tee $(BLOCKS)/dac_slow.log
+	$(SIGNOFF) sim $(CONFIG) dac --corner fast --at temp=-40,125 | tee $(BLOCKS)/dac_fast.log
+	$(SIGNOFF) sim $(CONFIG) lvlup --corner slow --at vdd=3.6 | tee $(BLOCKS)/lvlup_slow_3v6.log
+	$(SIGNOFF) sim $(CONFIG) lvlup --corner fast --at vdd=3.0 | tee $(BLOCKS)/lvlup_fast_3v0.log
+	$(SIGNOFF) sim $(CONFIG) comparator --corner tt --samples 6 | tee $(BLOCKS)/comparator_tt.log
+	$(SIGNOFF) sim $(CONFIG) comparator --corner slow --samples 6 | tee $(BLOCKS)/comparator_slow.log
+	$(SIGNOFF) sim $(CONFIG) comparator --corner fast --samples 6 | tee $(BLOCKS)/comparator_fast.log
+
+# ---- Known-answer runs of chan: +20 uV and -20 uV at the sensor ----------------------
+known: rtl
+	@mkdir -p $(BLOCKS)
+	$(SIGNOFF) sim $(CONFIG) chan_plus --corner tt --samples 0 | tee $(BLOCKS)/chan_plus_tt.log
+	$(SIGNOFF) sim $(CONFIG) chan_minus --corner tt --samples 0 | tee $(BLOCKS)/chan_minus_tt.log
+
+# ---- Tests: measurement code, then sign-off, then what is open -------------------------
+# The pending list is printed whatever the verdict, and the verdict is kept.
+test: meas-test
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	    echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+meas-test: rtl
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

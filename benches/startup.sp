@@ -26,6 +26,7 @@ vxn    xn     0  0.6
 .control
 run
 let icv   = i(vicv)
+let idac  = i(vidac)
 let isu   = @n.xbias.xms.nsg13_hv_nmos[ids]
 let ibias = -i(vdd) + i(vidac)
 .endc

@@ -1,9 +1,13 @@
 * ============================================================================
-* bias.sp : PTAT beta-multiplier reference with start-up
+* bias.sp : PTAT and R-tracking references with start-up
 * ============================================================================
-* I*R across xr is n*Vt*ln(8), about 57 mV at 27 C, so the current is PTAT
-* over the rppd, and every copy times an rppd elsewhere tracks kT/q.
-* Core 2 x 1.5 uA, reference 1.0 uA, ibcv 10 uA, ibdac 2.6 uA at 27 C.
+* I*R across xr is n*Vt*ln(8), about 57 mV at 27 C, so the core current is
+* PTAT over the rppd, and ibcv times an rppd elsewhere tracks kT/q.
+* ibdac sums a PTAT copy and a CTAT Vgs/R current in the ratio that makes
+* ibdac times an rppd flat from -40 to 125 C, so a trim code set at power-up
+* keeps its worth when the die heats.
+* Core 2 x 1.5 uA, reference 1.0 uA, ibcv 10 uA, CTAT bias 0.5 uA,
+* ibdac 0.8 + 1.5 uA at 27 C.
 
 .subckt bias ibcv ibdac vdd vss
 
@@ -24,11 +28,26 @@ xm5   vcn   vp    vdd   vdd   sg13_hv_pmos w=8u    l=4u   ng=2
 xmrc  vcn   vcn   vr    vss   sg13_hv_nmos w=5u    l=2u   ng=5
 xmr   vr    vr    vss   vss   sg13_hv_nmos w=5u    l=8u   ng=5
 
-* ---- outputs: 0.2 uA fingers, cascoded --------------------------------------
+* ---- ibcv: 0.2 uA fingers, cascoded -----------------------------------------
 xmoc  ibcv  vcn   nc    vss   sg13_hv_nmos w=50u   l=2u   ng=50
 xmo   nc    vr    vss   vss   sg13_hv_nmos w=50u   l=8u   ng=50
-xmdc  ibdac vcn   nd    vss   sg13_hv_nmos w=13u   l=2u   ng=13
-xmd   nd    vr    vss   vss   sg13_hv_nmos w=13u   l=8u   ng=13
+
+* ---- ibdac, PTAT part: 4 fingers, 0.8 uA -----------------------------------
+xmdc  ibdac vcn   nd    vss   sg13_hv_nmos w=4u    l=2u   ng=4
+xmd   nd    vr    vss   vss   sg13_hv_nmos w=4u    l=8u   ng=4
+
+* ---- ibdac, CTAT part: Vgs of xmv across xrv, 1.5 uA ------------------------
+* xmv, biased at a PTAT 0.5 uA in weak inversion, holds its own Vgs (0.55 V,
+* -1.9 mV/K) on xrv through the follower xmf; the current of xrv leaves on
+* ibdac through xmf, whose drain voltage does not enter it. xrv sets the
+* PTAT:CTAT ratio, 4 PTAT fingers against 1443 um cancel the slope.
+* ccv puts the loop's pole at nv well below the one at nf (xrv and the gate
+* of xmv); without it the loop rings near 30 MHz.
+xm6   nv    vp    vdd   vdd   sg13_hv_pmos w=4u    l=4u   ng=1
+xmv   nv    nf    vss   vss   sg13_hv_nmos w=20u   l=2u   ng=4
+xmf   ibdac nv    nf    vss   sg13_hv_nmos w=10u   l=1u   ng=2
+xrv   nf    vss   vss         rppd         w=1u    l=1443u
+xccv  nv    vss               cap_cmim     w=15u   l=15u
 
 * ---- start-up -------------------------------------------------------------
 * While vdd ramps, xcku lifts vs and xms drags vp down. Once the core runs,

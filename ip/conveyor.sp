@@ -25,11 +25,12 @@ xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
 
 * ---- X stage, plus side ------------------------------------------------------
 * 45 uA source; NMOS at Vov near 0.11 V so that the device and its cascode
-* stay saturated with X at 0.35 V and 125 C (gm near 0.7 mS, Rx under 6 ohm)
+* stay saturated with X at 0.35 V and 125 C (gm near 0.7 mS, Rx under 6 ohm);
+* L 3 um for flicker, since their noise current reaches the input through Ri/2
 xmsp   sp   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscp  xp   vbpc sp   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmxcp  xp   vbnc ap   vss  sg13_hv_nmos w=160u l=1u  ng=16
-xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
+xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 * Miller cap: in common mode Ri carries nothing and X is a high-impedance
 * second pole, so the X loop needs pole splitting; 5 pF puts the CM unity
 * gain near 8 MHz, well below gm/C of the X node. The 2.5 kohm in series
@@ -38,9 +39,9 @@ xccp   xp   ccp  cap_cmim w=57u l=57u
 xrzp   ccp  n1p  vss  rppd w=2u l=19.1u
 
 * ---- Z copy, plus side -------------------------------------------------------
-* same devices and cascode gates as the X stage, so the copy's drain tracks ap
-xmzcp  zp   vbnc azp  vss  sg13_hv_nmos w=160u l=1u  ng=16
-xmznp  azp  n1p  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
+* same device as the X stage; its cascode gate comes from the tracking amp
+xmzcp  zp   vgzp azp  vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmznp  azp  n1p  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 xmzsp  bzp  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmzfp  bzp  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
 xmzpp  zp   vbpc bzp  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
@@ -49,16 +50,33 @@ xmzpp  zp   vbpc bzp  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmsn   sn   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscn  xn   vbpc sn   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmxcn  xn   vbnc an   vss  sg13_hv_nmos w=160u l=1u  ng=16
-xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
+xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 xccn   xn   ccn  cap_cmim w=57u l=57u
 xrzn   ccn  n1n  vss  rppd w=2u l=19.1u
 
 * ---- Z copy, minus side ------------------------------------------------------
-xmzcn  zn   vbnc azn  vss  sg13_hv_nmos w=160u l=1u  ng=16
-xmznn  azn  n1n  vss  vss  sg13_hv_nmos w=160u l=2u  ng=16
+xmzcn  zn   vgzn azn  vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmznn  azn  n1n  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 xmzsn  bzn  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmzfn  bzn  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
 xmzpn  zn   vbpc bzn  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
+
+* ---- Drain tracking amplifiers -------------------------------------------------
+* The X devices sit near the edge of saturation, where the few mV that X
+* pushes through their cascode move the current by 0.4% over a 0.5 V CM step.
+* Each amp holds the copy's drain (azp) on the X device's drain (ap), so the
+* copy matches whatever X does. PMOS pair with wells on vdd, so that the
+* output can sit a Vgs above 0.2 V inputs; 4 uA tail.
+xmtap  dtp  ap   stp  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmtzp  vgzp azp  stp  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmttp  stp  ibcv vdd  vdd  sg13_hv_pmos w=6.4u l=2u  ng=1
+xmtdp  dtp  dtp  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
+xmtop  vgzp dtp  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
+xmtan  dtn  an   stn  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmtzn  vgzn azn  stn  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmttn  stn  ibcv vdd  vdd  sg13_hv_pmos w=6.4u l=2u  ng=1
+xmtdn  dtn  dtn  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
+xmton  vgzn dtn  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
 
 * ---- Gain resistors ----------------------------------------------------------
 * one unit segment, 2.5 kohm; Ro/2 is ten units in series

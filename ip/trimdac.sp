@@ -12,7 +12,7 @@
 * ---- reference: 19 fingers, 2.6 uA from the bias ---------------------------
 * 19 rather than 20 fingers raise the unit 5%: with the half unit in xp the
 * positive span is 31.25 LSB, and at 0.26 uA it fell to 15.8 mV at ss, -40 C.
-xmref ibdac ibdac vdd   vdd   sg13_hv_pmos w=19u   l=10u  ng=19
+xmref ibdac ibdac vdd   vdd   sg13_hv_pmos w=20u   l=10u  ng=20
 
 * ---- weighted sources -------------------------------------------------------
 xmb5  s5    ibdac vdd   vdd   sg13_hv_pmos w=64u   l=10u  ng=64

@@ -1,0 +1,58 @@
+loop measurement known-answer deck
+* ============================================================================
+* loop_known.sp : synthetic two-pole loops through loop.meas
+* ============================================================================
+* Each return is -A0 / ((1 + jf/p1)(1 + jf/p2)) times its injected gate, made
+* of a gain stage and two RC sections of 1 kohm with buffers. The plus return
+* also takes kc times the minus gate, so driving both X gates reads (1 + kc)
+* times the plus loop. The breaks are those of loop.sp.
+
+.param a0p=1000  p1p=10k  p2p=10meg
+.param a0n=300   p1n=10k  p2n=10meg
+.param kc=-0.5
+.param twopi=6.283185307179586
+.param a0c=200   p1c=20k  p2c=5meg
+.param ax_p=0 ax_n=0 ax_cm=0 ac_cm=0
+
+* ---- Plus X loop ---------------------------------------------------------------
+egp    ngp    ngq  xpg  0    {a0p}
+ekp    ngq    0    xng  0    {a0p*kc}
+rp1    ngp    np1  1k
+cp1    np1    0    {1/(twopi*1k*p1p)}
+ebp    np2    0    np1  0    1
+rp2    np2    np3  1k
+cp2    np3    0    {1/(twopi*1k*p2p)}
+erp    xp     0    np3  0    -1
+
+* ---- Minus X loop --------------------------------------------------------------
+egn    ngn    0    xng  0    {a0n}
+rn1    ngn    nn1  1k
+cn1    nn1    0    {1/(twopi*1k*p1n)}
+ebn    nn2    0    nn1  0    1
+rn2    nn2    nn3  1k
+cn2    nn3    0    {1/(twopi*1k*p2n)}
+ern    xn     0    nn3  0    -1
+
+* ---- CM loop -------------------------------------------------------------------
+egc    ngc    0    cmi  0    {a0c}
+rc1    ngc    nc1  1k
+cc1    nc1    0    {1/(twopi*1k*p1c)}
+ebc    nc2    0    nc1  0    1
+rc2    nc2    nc3  1k
+cc2    nc3    0    {1/(twopi*1k*p2c)}
+erc    zcm    0    nc3  0    -1
+
+* ---- Loop breaks, as in loop.sp --------------------------------------------------
+ileak  xpg    0    0
+lbxp   xp     xpg  1g
+cbxp   xpg    ixp  1
+vbxp   ixp    0    dc 0 ac {ax_p + ax_cm}
+lbxn   xn     xng  1g
+cbxn   xng    ixn  1
+vbxn   ixn    0    dc 0 ac {ax_n + ax_cm}
+lbcm   zcm    cmi  1g
+cbcm   cmi    icm  1
+vbcm   icm    0    dc 0 ac {ac_cm}
+
+.include $ROOT/benches/loop.meas
+.end

@@ -7,7 +7,7 @@
 * ibdac times an rppd flat from -40 to 125 C, so a trim code set at power-up
 * keeps its worth when the die heats.
 * Core 2 x 1.5 uA, reference 1.0 uA, ibcv 10 uA, CTAT bias 0.5 uA,
-* ibdac 0.8 + 1.5 uA at 27 C.
+* ibdac 0.80 + 1.47 uA at 27 C.
 
 .subckt bias ibcv ibdac vdd vss
 
@@ -36,13 +36,11 @@ xmo   nc    vr    vss   vss   sg13_hv_nmos w=50u   l=8u   ng=50
 xmdc  ibdac vcn   nd    vss   sg13_hv_nmos w=4u    l=2u   ng=4
 xmd   nd    vr    vss   vss   sg13_hv_nmos w=4u    l=8u   ng=4
 
-* ---- ibdac, CTAT part: Vgs of xmv across xrv, 1.5 uA ------------------------
-* xmv, biased at a PTAT 0.5 uA in weak inversion, holds its own Vgs (0.55 V,
-* -1.9 mV/K) on xrv through the follower xmf; the current of xrv leaves on
-* ibdac through xmf, whose drain voltage does not enter it. xrv sets the
-* PTAT:CTAT ratio, 4 PTAT fingers against 1443 um cancel the slope.
-* ccv puts the loop's pole at nv well below the one at nf (xrv and the gate
-* of xmv); without it the loop rings near 30 MHz.
+* ---- ibdac, CTAT part: Vgs of xmv over xrv, 1.47 uA -------------------------
+* xmf holds the weak-inversion Vgs of xmv (0.54 V, -1.0 mV/K) on xrv, whose
+* current leaves on ibdac; 1443 um against 4 PTAT fingers cancels the slope.
+* It follows Vth: ibdac times an rppd is -4.5% at ff, +4.5% at ss.
+* xccv makes nv dominant over nf; without it a 20 nA step rings at 40 MHz.
 xm6   nv    vp    vdd   vdd   sg13_hv_pmos w=4u    l=4u   ng=1
 xmv   nv    nf    vss   vss   sg13_hv_nmos w=20u   l=2u   ng=4
 xmf   ibdac nv    nf    vss   sg13_hv_nmos w=10u   l=1u   ng=2

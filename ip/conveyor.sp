@@ -32,11 +32,12 @@ xmscp  xp   vbpc sp   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmxcp  xp   vbnc ap   vss  sg13_hv_nmos w=160u l=1u  ng=16
 xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 * Miller cap: in common mode Ri carries nothing and X is a high-impedance
-* second pole, so the X loop needs pole splitting; 5 pF puts the CM unity
-* gain near 8 MHz, well below gm/C of the X node. The 2.5 kohm in series
-* (above 1/gm of the X stage) turns its right-half-plane zero into a left one.
-xccp   xp   ccp  cap_cmim w=57u l=57u
-xrzp   ccp  n1p  vss  rppd w=2u l=19.1u
+* second pole, so the X loop needs pole splitting. 2.5 pF with 7.5 kohm in
+* series (a left-half-plane zero near the CM crossover) holds the CM loop
+* near 65 deg while the differential loop stays above 4 MHz for chopped
+* settling; a larger Cc costs gain, a smaller one the CM margin.
+xccp   xp   ccp  cap_cmim w=40u l=40u
+xrzp   ccp  n1p  vss  rppd w=2u l=57.3u
 
 * ---- Z copy, plus side -------------------------------------------------------
 * same device as the X stage; its cascode gate comes from the tracking amp
@@ -51,8 +52,8 @@ xmsn   sn   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscn  xn   vbpc sn   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmxcn  xn   vbnc an   vss  sg13_hv_nmos w=160u l=1u  ng=16
 xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
-xccn   xn   ccn  cap_cmim w=57u l=57u
-xrzn   ccn  n1n  vss  rppd w=2u l=19.1u
+xccn   xn   ccn  cap_cmim w=40u l=40u
+xrzn   ccn  n1n  vss  rppd w=2u l=57.3u
 
 * ---- Z copy, minus side ------------------------------------------------------
 xmzcn  zn   vgzn azn  vss  sg13_hv_nmos w=160u l=1u  ng=16

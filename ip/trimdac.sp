@@ -1,7 +1,7 @@
 * ============================================================================
 * trimdac.sp : 6-bit steered PMOS trim current DAC
 * ============================================================================
-* One finger (w 1 um, l 10 um) carries half a unit, 0.137 uA at 27 C. Each bit
+* One finger (w 1 um, l 10 um) carries half a unit, 0.113 uA at 27 C. Each bit
 * is a single instance of 2^(k+1) fingers, so every weight keeps the finger's
 * edge effects and costs one PSP device in the channel transient.
 * Bit k high steers its current into xp, low into xn; th high steers the
@@ -9,9 +9,10 @@
 
 .subckt trimdac t5 t4 t3 t2 t1 t0 th xp xn ibdac vdd vss
 
-* ---- reference: 19 fingers, 2.6 uA from the bias ---------------------------
-* 19 rather than 20 fingers raise the unit 5%: with the half unit in xp the
-* positive span is 31.25 LSB, and at 0.26 uA it fell to 15.8 mV at ss, -40 C.
+* ---- reference: 20 fingers, 2.27 uA from the bias --------------------------
+* ibdac times an rppd is flat over temperature, so the unit times Ri is
+* 0.565 mV at tt from -40 to 125 C; it is 4.5% less at ff, where
+* the positive span (31.25 LSB, half unit in xp) is least: 16.6 mV.
 xmref ibdac ibdac vdd   vdd   sg13_hv_pmos w=20u   l=10u  ng=20
 
 * ---- weighted sources -------------------------------------------------------

@@ -43,8 +43,6 @@ def test_residual_moves_with_input_offset():
     assert fig["vos_res_signed_uv"] == pytest.approx(10.0, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="chan.meas prints its meas results chan_vmid and "
-                   "chan_tdone in the figure form 'name = number'")
 def test_prints_only_its_figures():
     assert set(run_deck(DECK)) == FIGURES
 

@@ -40,9 +40,6 @@ def test_least_margin_over_devices_and_cm(drains, first_conveyor):
     assert fig["vds_margin_mv"] == pytest.approx(worst, abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="conveyor_dc.meas skips xmzfp and xmzfn (the CMFB "
-                   "share of each Z source, on the same drain as xmzsp/xmzsn) and the "
-                   "CMFB and bias devices: xmzfp deep in triode still reads a positive margin")
 def test_z_source_share_in_triode_is_seen():
     fig = run_deck(DECK, {"xmzpp  da  vss": "xmzpp  pd  pd ",
                           "xmyp   db  vss": "xmyp   pd  pd ",

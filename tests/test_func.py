@@ -28,8 +28,6 @@ def test_done_time_follows_the_edge():
     assert fig["t_cal_us"] == pytest.approx(41.0 - 12.0, abs=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="func.meas prints its meas results func_vmid and "
-                   "func_tdone in the figure form 'name = number'")
 def test_prints_only_its_figures():
     assert set(run_deck(DECK)) == FIGURES
 

@@ -57,16 +57,10 @@ def test_cm_loop_margin_follows_its_poles():
     assert fig["pm_cm_deg"] == pytest.approx(margin(50, 20e3, 2e6), abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="loop.meas prints its meas results loop_dc_p, "
-                   "loop_fu_p, loop_pm_p, loop_dc_n, loop_pm_n, loop_pm_c and loop_pm_cm "
-                   "in the figure form 'name = number'")
 def test_prints_only_its_figures():
     assert set(run_deck(DECK)) == {"pm_x_deg", "pm_cm_deg", "x_loop_gain_db"}
 
 
-@pytest.mark.xfail(strict=True, reason="loop.meas does not check the sign of the loop: "
-                   "with the plus return inverted (positive feedback) it reads that loop's "
-                   "margin as 231.9 deg and prints pm_x_deg = 74.1 from the minus loop")
 def test_positive_feedback_fails():
     with pytest.raises(SpiceError):
         run_deck(DECK, {"erp    xp     0    np3  0    -1": "erp    xp     0    np3  0    1"})

@@ -1,6 +1,6 @@
 conveyor_dc measurement known-answer deck
 * ============================================================================
-* conveyor_dc_known.sp : known transfer and device margins through conveyor_dc.meas
+* conveyor_dc_known.sp : known transfer and margins through conveyor_dc.meas
 * ============================================================================
 * X follows the inputs (2 mV offset on the plus side); Z is 20 (1 + e(cm))
 * times the X difference plus 5 mV, with e linear in the input CM from ea at
@@ -27,10 +27,12 @@ rsenn  sensn  inn  1k
 * ---- X and Z -------------------------------------------------------------------
 bxp    xp     0  v = v(inp) + 2m
 bxn    xn     0  v = v(inn)
-bzp    zp     0  v = 1.65 + 5m + 10*(1 + ea + (eb - ea)*((v(inp) + v(inn))/2 - 0.35)/0.95)*(v(xp) - v(xn))
-bzn    zn     0  v = 1.65      - 10*(1 + ea + (eb - ea)*((v(inp) + v(inn))/2 - 0.35)/0.95)*(v(xp) - v(xn))
+bzx    nzx    0  v = 1 + ea + (eb - ea)*((v(inp) + v(inn))/2 - 0.35)/0.95
+bzp    zp     0  v = 1.65 + 5m + 10*v(nzx)*(v(xp) - v(xn))
+bzn    zn     0  v = 1.65      - 10*v(nzx)*(v(xp) - v(xn))
 
 * ---- Device biases -------------------------------------------------------------
+* NMOS diodes at 1.2 V, PMOS diodes 1.2 V below vdd, triode drains from inp
 vnd    nd     0  1.2
 vpd    pd     0  2.1
 eda    da     vdd  inp 0  {-ka}
@@ -57,6 +59,27 @@ xmznn  nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
 xmzsn  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 xmzfn  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 xmzpn  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmpb   pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmb1   pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmb2   pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmpc   pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmtap  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmtzp  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmttp  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmtan  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmtzn  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmttn  pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmcd   pd  pd  vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xmnb   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmnc   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmb3   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmtdp  nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmtop  nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmtdn  nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmton  nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmct   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmc1   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
+xmc2   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
 .ends conveyor
 
 .subckt core nd pd db vdd vss
@@ -73,6 +96,7 @@ xmon   nd  nd  vss vss sg13_hv_nmos w=10u l=1u ng=1
 xconv  nd pd da vdd 0 conveyor
 xcore  nd pd db vdd 0 core
 
+* ---- Kit MOS model --------------------------------------------------------------
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 .endc

@@ -10,9 +10,9 @@ loop measurement known-answer deck
 .param a0p=1000  p1p=10k  p2p=10meg
 .param a0n=300   p1n=10k  p2n=10meg
 .param kc=-0.5
-.param twopi=6.283185307179586
 .param a0c=200   p1c=20k  p2c=5meg
 .param ax_p=0 ax_n=0 ax_cm=0 ac_cm=0
+.param twopi=6.283185307179586
 
 * ---- Plus X loop ---------------------------------------------------------------
 egp    ngp    ngq  xpg  0    {a0p}
@@ -43,6 +43,7 @@ cc2    nc3    0    {1/(twopi*1k*p2c)}
 erc    zcm    0    nc3  0    -1
 
 * ---- Loop breaks, as in loop.sp --------------------------------------------------
+* ileak stays at 0 A unless a case drives DC through the plus break
 ileak  xpg    0    0
 lbxp   xp     xpg  1g
 cbxp   xpg    ixp  1

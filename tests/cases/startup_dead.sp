@@ -4,9 +4,11 @@ startup measurement, bias that never starts
 * ============================================================================
 
 vcv    cv     0  0
+vdac   dac    0  0
 vsu    su     0  0
 vbias  bias   0  0
 rcv    cv     0  1
+rdac   dac    0  1
 rsu    su     0  1
 rbias  bias   0  1
 
@@ -15,6 +17,7 @@ rbias  bias   0  1
 .control
 run
 let icv   = v(cv)
+let idac  = v(dac)
 let isu   = v(su)
 let ibias = v(bias)
 .endc

@@ -4,8 +4,10 @@ startup measurement, probe missing
 * ============================================================================
 
 vcv    cv     0  pwl(0 0 2u 0 6u 10u 60u 10u)
+vdac   dac    0  2.5u
 vbias  bias   0  16u
 rcv    cv     0  1
+rdac   dac    0  1
 rbias  bias   0  1
 
 .tran 10n 60u
@@ -13,6 +15,7 @@ rbias  bias   0  1
 .control
 run
 let icv   = v(cv)
+let idac  = v(dac)
 let ibias = v(bias)
 .endc
 

@@ -8,3 +8,5 @@
   ss, -40 C. In a 6-sample mismatch run at slow the least was 16.06 mV, mostly
   from the weak-inversion core, so xm1 and xm2 were doubled in area
   (least 16.22 mV, sigma 0.28 mV). The cost is the LSB at ff, 125 C: 0.914 mV.
+- Later: the unit was made flat over temperature (trimdac-ptat-step.md);
+  the reference is 20 fingers on a 2.27 uA ibdac.

@@ -19,7 +19,8 @@ vlo    lo 0 0
 * ---- Channel leaves ----------------------------------------------------------------
 xcore  inp inn hi lo hi lo lo hi lo hi hi lo lo hi yp yn xp xn ntail_p ntail_n
 +      n1p n1n vdd 0 core
-xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm ibcv vdd 0 conveyor
+xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm trkp trkn trkp trkn
++      ibcv vdd 0 conveyor
 xdem   zp zn outp outn hi lo lo hi hi lo lo hi vdd 0 demod
 xbias  ibcv ibdac vdd 0 bias
 xdac   hi lo lo lo lo lo lo xp xn ibdac vdd 0 trimdac

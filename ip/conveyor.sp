@@ -2,9 +2,12 @@
 * conveyor.sp : X stages, Z copies, gain resistors and CMFB
 * ============================================================================
 * Ports beyond the block table: ibcv (bias current, sunk by the bias block),
-* zcm (midpoint of Ro) and cmi (CMFB sense input). zcm and cmi are joined in
-* the channel; they are apart so that a bench can open the CM loop.
-.subckt conveyor n1p n1n xp xn ntail_p ntail_n zp zn zcm cmi ibcv vdd vss
+* zcm (midpoint of Ro) and cmi (CMFB sense input), tap and tan (outputs of the
+* drain tracking amplifiers) and tgp and tgn (gates of the Z-copy cascodes).
+* The channel joins zcm to cmi, tap to tgp and tan to tgn; they are apart so
+* that a bench can open those loops.
+.subckt conveyor n1p n1n xp xn ntail_p ntail_n zp zn zcm cmi tap tan tgp tgn
++ ibcv vdd vss
 
 * ---- Bias lines ------------------------------------------------------------
 * PMOS unit 16u/2u carries 10 uA at Vov near 0.3 V
@@ -41,7 +44,7 @@ xrzp   ccp  n1p  vss  rppd w=2u l=57.3u
 
 * ---- Z copy, plus side -------------------------------------------------------
 * same device as the X stage; its cascode gate comes from the tracking amp
-xmzcp  zp   vgzp azp  vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmzcp  zp   tgp  azp  vss  sg13_hv_nmos w=160u l=1u  ng=16
 xmznp  azp  n1p  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 xmzsp  bzp  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmzfp  bzp  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
@@ -56,7 +59,7 @@ xccn   xn   ccn  cap_cmim w=40u l=40u
 xrzn   ccn  n1n  vss  rppd w=2u l=57.3u
 
 * ---- Z copy, minus side ------------------------------------------------------
-xmzcn  zn   vgzn azn  vss  sg13_hv_nmos w=160u l=1u  ng=16
+xmzcn  zn   tgn  azn  vss  sg13_hv_nmos w=160u l=1u  ng=16
 xmznn  azn  n1n  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
 xmzsn  bzn  ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmzfn  bzn  vcmo vdd  vdd  sg13_hv_pmos w=32u  l=2u  ng=4
@@ -69,15 +72,19 @@ xmzpn  zn   vbpc bzn  vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 * copy matches whatever X does. PMOS pair with wells on vdd, so that the
 * output can sit a Vgs above 0.2 V inputs; 4 uA tail.
 xmtap  dtp  ap   stp  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
-xmtzp  vgzp azp  stp  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmtzp  tap  azp  stp  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
 xmttp  stp  ibcv vdd  vdd  sg13_hv_pmos w=6.4u l=2u  ng=1
 xmtdp  dtp  dtp  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
-xmtop  vgzp dtp  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
+xmtop  tap  dtp  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
 xmtan  dtn  an   stn  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
-xmtzn  vgzn azn  stn  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
+xmtzn  tan  azn  stn  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
 xmttn  stn  ibcv vdd  vdd  sg13_hv_pmos w=6.4u l=2u  ng=1
 xmtdn  dtn  dtn  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
-xmton  vgzn dtn  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
+xmton  tan  dtn  vss  vss  sg13_hv_nmos w=4u   l=8u  ng=1
+* the cascode gate is bootstrapped and loads nothing: 1 pF sets the unity
+* gain near 8 MHz, below the parasitic poles at azp and the mirror
+xctp   tap  vss  cap_cmim w=26u l=26u
+xctn   tan  vss  cap_cmim w=26u l=26u
 
 * ---- Gain resistors ----------------------------------------------------------
 * one unit segment, 2.5 kohm; Ro/2 is ten units in series

@@ -26,7 +26,8 @@ xcore    inp inn so1 so1b so2 so2b so3 so3b so4 so4b si1 si1b si2 si2b
 +        yp yn xp xn ntail_p ntail_n n1p n1n vdd vss core
 
 * ---- Conveyors ---------------------------------------------------------------
-xconv    n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm ibcv vdd vss conveyor
+xconv    n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm trkp trkn trkp trkn
++        ibcv vdd vss conveyor
 
 * ---- Demodulators ------------------------------------------------------------
 * gates shared with the input sets: do1 = so1, do2 = so4, di1 = si1, di2 = si2

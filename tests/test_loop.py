@@ -32,7 +32,7 @@ def margin(a0, p1, p2):
     return 180 - math.degrees(math.atan(f / p1)) - math.degrees(math.atan(f / p2))
 
 
-def gain_db(a0, p1, p2, f=100):
+def gain_db(a0, p1, p2, f=1):
     return 20 * math.log10(a0 / math.sqrt((1 + (f / p1) ** 2) * (1 + (f / p2) ** 2)))
 
 
@@ -57,8 +57,24 @@ def test_cm_loop_margin_follows_its_poles():
     assert fig["pm_cm_deg"] == pytest.approx(margin(50, 20e3, 2e6), abs=0.1)
 
 
+TRACK = ".param a0tp=500  p1tp=30k p2tp=20meg\n.param a0tn=100  p1tn=30k p2tn=5meg"
+TRACK_SWAPPED = ".param a0tp=100  p1tp=30k p2tp=5meg\n.param a0tn=500  p1tn=30k p2tn=20meg"
+
+
+@pytest.mark.parametrize("params", [TRACK, TRACK_SWAPPED])
+def test_worse_of_two_tracking_margins(params):
+    fig = run_deck(DECK, {TRACK: params})
+    expected = min(margin(500, 30e3, 20e6), margin(100, 30e3, 5e6))
+    assert fig["pm_track_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_tracking_positive_feedback_fails():
+    with pytest.raises(SpiceError):
+        run_deck(DECK, {"ertn   tan    0    ntn3 0    -1": "ertn   tan    0    ntn3 0    1"})
+
+
 def test_prints_only_its_figures():
-    assert set(run_deck(DECK)) == {"pm_x_deg", "pm_cm_deg", "x_loop_gain_db"}
+    assert set(run_deck(DECK)) == {"pm_x_deg", "pm_cm_deg", "x_loop_gain_db", "pm_track_deg"}
 
 
 def test_positive_feedback_fails():

@@ -7,3 +7,7 @@
   an analysis are kept as `set` variables.
 - ngspice has no two-argument min(): the worst of several figures is taken
   with `if`.
+- `pi` is not defined in `.param` expressions in ngspice 45; the loop test
+  deck defines its own 2 pi.
+- A variable inside an `@device[param]` reference needs braces:
+  `{$ref}[vds]` with `set ref = "@n.xconv.{$dev}.nsg13_hv_pmos"`.

@@ -26,7 +26,44 @@ channel is hand-written SPICE on sg13_hv devices, 3.0 to 3.6 V.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of `signoff run signoff/tsia.toml` on
+commit 69a90cb, run by `.ci/run` in a clean clone on 2026-12-24. Every figure
+is from the schematic (no layout is extracted yet, and the model is not
+built); "Where" names the corner, temperature and mismatch sample of the
+worst value. Rows after the logic and flow rows are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.664 | dB | fast temp=125 | 25.664 | 25.82 | met on the schematic |
+| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 12.012 | uV | fast sample 4 | 0.56017 | 12.012 | met on the schematic |
+| Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31039 | mV | slow sample 3 | 0.025071 | 0.31039 | met on the schematic |
+| Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.8639 | mV | tt sample 1 | 0.061363 | 1.2675 | measured on the schematic (stretch) |
+| Calibration completes after reset, whole circuit with its logic | at most 100 | 43.501 | us | tt sample 1 | 43.501 | 43.501 | met on the schematic |
+| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 96.242 | dB | tt sample 4 | 96.242 | 111.44 | met on the schematic |
+| White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 40.86 | nV/rtHz | slow temp=125 | 38.2 | 40.86 | met on the schematic |
+| Power from both supplies while chopping | at most 1.2 | 1.0693 | mW | tt | 1.0693 | 1.0693 | met on the schematic |
+| Chopped baseband noise, model estimate from .noise | at most 30 |  | nV/rtHz |  |  |  | not measured (stretch) |
+| Chopped baseband noise over the white floor, model estimate from .noise (not below 1) | at least 1 |  |  |  |  |  | not measured (stretch) |
+| Whole circuit from reset: calibrates, chops and reads the sensor (typical) | at least 25.5, at most 26.5 | 25.806 | dB | tt | 25.806 | 25.806 | met on the schematic |
+| Whole circuit from reset: calibrates, chops and reads the sensor | at least 25.5, at most 26.5 | 25.664 | dB | fast | 25.664 | 25.806 | met on the schematic |
+| Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 54.837 | deg | fast temp=-40 | 54.837 | 73.485 | met on the schematic |
+| Phase margin of the output common-mode feedback loop | at least 50 | 64.579 | deg | fast temp=125 | 64.579 | 71.651 | met on the schematic |
+| Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic |
+| Model gain against the transistors' gain at the same corner | at most 2 |  | % |  |  |  | not measured |
+| Self-checking bench of the calibration logic around its model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routed logic: DRC, antenna and routing violations | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.65 | dB | fast temp=125 | 25.65 | 25.816 | met on the schematic |
+| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.65 | dB | fast temp=125 | 25.65 | 25.816 | met on the schematic |
+| Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic |
+| Trim reach at code 63, input-referred correction (lowers the output) | at least 16 | 16.906 | mV | fast temp=-40 sample 1 | 16.906 | 18.851 | met on the schematic |
+| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 81.54 | dB | fast sample 1 | 81.54 | 122.22 | met on the schematic |
+| Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.86168 | mV | slow sample 5 | 0.072753 | 0.86168 | met on the schematic |
+| Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 79.293 | deg | fast temp=-40 | 79.293 | 81.998 | met on the schematic |
 
 ## 4. Ports
 
@@ -87,4 +124,16 @@ each and installs what the package registries serve.
 
 ## 8. Status
 
-STATUS_TEXT
+Every block is a first cut on transistors, and the whole circuit calibrates,
+chops and reads the sensor at every corner with the logic in the run. All
+figures are from schematics with estimated wire loads; nothing is drawn or
+extracted yet. Not built yet, and listed in `signoff/pending` with every row
+that they leave unmeasured: the Python model and its bench, the logic's own
+bench, reset test and flow, the drawn core with its rule scripts, the four
+planted faults and the datasheet. The review findings and the runs that
+close them are in `docs/review.md`; design failures met on the way are in
+`notes/`.
+
+A chan run takes about 6.7 minutes on one core at the typical corner
+(longer at the slow corner); the whole CI run takes about half an hour on
+eight cores.

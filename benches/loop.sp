@@ -10,12 +10,9 @@ vvdd   vdd  0 {vdd}
 vvddd  vddd 0 {vddd}
 
 * ---- Sensor at its DC point ------------------------------------------------------
-bsenp  sensp 0 v = 0.65 - 1.8m*(temper-27) + 0.5*ln(8)*8.617333e-5*(temper+273.15)
-bsenn  sensn 0 v = 0.65 - 1.8m*(temper-27) - 0.5*ln(8)*8.617333e-5*(temper+273.15)
-rsenp  sensp inp  1k
-csenp  inp   0    1p
-rsenn  sensn inn  1k
-csenn  inn   0    1p
+.param sensor_k=1 sensor_dv=0
+vcms   cmstep 0 0
+.include $ROOT/benches/sensor.inc
 
 * ---- Held gates: phase 1 of both sets, calibration off ----------------------------
 vhi    hi 0 {vdd}

@@ -14,7 +14,7 @@
 xmpb   ibcv ibcv vdd  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
 xmb1   nb   ibcv vdd  vdd  sg13_hv_pmos w=16u  l=2u  ng=2
 xmnb   nb   nb   vss  vss  sg13_hv_nmos w=4u   l=2u  ng=1
-* vbnc: cascode gate that holds the X and Z drains near 0.25 V
+* vbnc: cascode gate that holds the X devices' drains near 0.2 V
 xmb2   vbnc ibcv vdd  vdd  sg13_hv_pmos w=8u   l=2u  ng=1
 xmnc   vbnc vbnc vss  vss  sg13_hv_nmos w=2.4u l=2u  ng=1
 * vbpc: PMOS cascode gate that leaves 0.45 V across the sources
@@ -28,7 +28,8 @@ xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
 
 * ---- X stage, plus side ------------------------------------------------------
 * 45 uA source; NMOS at Vov near 0.11 V so that the device and its cascode
-* stay saturated with X at 0.35 V and 125 C (gm near 0.7 mS, Rx under 6 ohm);
+* stay saturated with X down to 0.45 V at 125 C (gm near 0.7 mS, Rx under
+* 6 ohm);
 * L 3 um for flicker, since their noise current reaches the input through Ri/2
 xmsp   sp   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscp  xp   vbpc sp   vdd  sg13_hv_pmos w=72u  l=1u  ng=8

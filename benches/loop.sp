@@ -19,7 +19,7 @@ vhi    hi 0 {vdd}
 vlo    lo 0 0
 
 * ---- Channel leaves ----------------------------------------------------------------
-xcore  inp inn hi lo hi lo lo hi lo hi hi lo lo hi yp yn xpg xng ntail_p ntail_n
+xcore  inp inn hi lo lo hi lo hi hi lo lo hi yp yn xpg xng ntail_p ntail_n
 +      n1p n1n vdd 0 core
 xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm cmi tap tan tgp tgn
 +      ibcv vdd 0 conveyor

@@ -2,58 +2,68 @@
 * chopdrv.sp : chopper gate drivers with calibration hold
 * ============================================================================
 * Ports beyond the block table: the outputs are the core's switch gates
-* (so1..so4, si1, si2 and complements). The demodulators take their gates from
-* the same nets (do1 = so1, do2 = so4, di1 = si1, di2 = si2, p gates on the
-* complements), so the input and output sets switch together by construction.
-* cal_h high holds every set straight and lets the outer set short both
-* conveyor inputs to inp.
+* (so1, so2, sc, si1, si2 and complements) and the outer demodulator's gates
+* (do1, do2 and complements). The inner demodulator takes si1 and si2 (p gates
+* on the complements), so the inner input and output sets switch together.
+* The outer set's legs of one phase share one gate net that nothing else
+* loads; the outer demodulator has its own pair of drivers.
+* cal_h high opens the outer set, closes the short sc (both conveyor inputs
+* on inp) and holds the inner set and both demodulators straight.
 .subckt chopdrv ph1i ph2i ph1o ph2o cal_h
-+ so1 so1b so2 so2b so3 so3b so4 so4b si1 si1b si2 si2b vdd vss
++ so1 so1b so2 so2b sc scb si1 si1b si2 si2b do1 do1b do2 do2b vdd vss
 
 * ---- Hold line -------------------------------------------------------------
 xcn    calb cal_h vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
 xcp    calb cal_h vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
 
-* ---- so1 = ph1o or cal -------------------------------------------------------
-* NOR, then the true output, then its complement for the dummies
-xn1a   g1   ph1o  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
-xn1b   g1   cal_h vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
-xp1a   s1   ph1o  vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
-xp1b   g1   cal_h s1   vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+* ---- so1 = ph1o and not cal --------------------------------------------------
+* NAND, then the true output, then its complement for the dummies
+xn1a   s1   ph1o  vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xn1b   g1   calb  s1   vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xp1a   g1   ph1o  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
+xp1b   g1   calb  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
 xt1n   so1  g1    vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
 xt1p   so1  g1    vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
 xc1n   so1b so1   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
 xc1p   so1b so1   vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
 
-* ---- so2 = ph1o and not cal --------------------------------------------------
-xn2a   s2   ph1o  vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+* ---- so2 = ph2o and not cal --------------------------------------------------
+xn2a   s2   ph2o  vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
 xn2b   g2   calb  s2   vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xp2a   g2   ph1o  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
+xp2a   g2   ph2o  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
 xp2b   g2   calb  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
 xt2n   so2  g2    vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
 xt2p   so2  g2    vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
 xc2n   so2b so2   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
 xc2p   so2b so2   vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
 
-* ---- so3 = ph2o or cal -------------------------------------------------------
-xn3a   g3   ph2o  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
-xn3b   g3   cal_h vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
-xp3a   s3   ph2o  vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
-xp3b   g3   cal_h s3   vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
-xt3n   so3  g3    vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xt3p   so3  g3    vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
-xc3n   so3b so3   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xc3p   so3b so3   vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+* ---- sc = cal ------------------------------------------------------------------
+* one stage after calb where so1 and so2 have two, so the short opens before
+* an outer leg closes when cal falls
+xt3n   sc   calb  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+xt3p   sc   calb  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
+xc3n   scb  sc    vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+xc3p   scb  sc    vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
 
-* ---- so4 = ph2o and not cal --------------------------------------------------
-xn4a   s4   ph2o  vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xn4b   g4   calb  s4   vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xp4a   g4   ph2o  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
-xp4b   g4   calb  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
-xt4n   so4  g4    vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xt4p   so4  g4    vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
-xc4n   so4b so4   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
-xc4p   so4b so4   vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+* ---- do1 = ph1o or cal, outer demodulator straight -----------------------------
+xn4a   g4   ph1o  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+xn4b   g4   cal_h vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+xp4a   s4   ph1o  vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+xp4b   g4   cal_h s4   vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+xt4n   do1  g4    vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xt4p   do1  g4    vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+xc4n   do1b do1   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xc4p   do1b do1   vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+
+* ---- do2 = ph2o and not cal, outer demodulator crossed -------------------------
+xn7a   s7   ph2o  vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xn7b   g7   calb  s7   vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xp7a   g7   ph2o  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
+xp7b   g7   calb  vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u  ng=1
+xt7n   do2  g7    vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xt7p   do2  g7    vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
+xc7n   do2b do2   vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xc7p   do2b do2   vdd  vdd  sg13_hv_pmos w=5u   l=0.4u  ng=1
 
 * ---- si1 = ph1i or cal -------------------------------------------------------
 xn5a   g5   ph1i  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1

@@ -1,26 +1,35 @@
 * ============================================================================
 * core.sp : input choppers and conveyor input pairs
 * ============================================================================
-* Ports beyond the block table: none. Outer switches so1..so4 (inp->a, inn->b,
-* inp->b, inn->a) and inner phases si1 (straight) and si2 (crossed), each with
-* its complement for the half-size dummies.
-.subckt core inp inn so1 so1b so2 so2b so3 so3b so4 so4b si1 si1b si2 si2b
+* Ports beyond the block table: none. Outer switches so1 (inp->ca, inn->cb)
+* and so2 (inp->cb, inn->ca), the calibration short sc (inp->ca, inp->cb),
+* inner phases si1 (straight) and si2 (crossed), each with its complement for
+* the half-size dummies.
+.subckt core inp inn so1 so1b so2 so2b sc scb si1 si1b si2 si2b
 + yp yn xp xn ntail_p ntail_n n1p n1n vdd vss
 
 * ---- Outer chopper, 25 kHz -------------------------------------------------
-* W/L 40: Ron 300 ohm at 1.3 V CM, slow; dummies W/2 each side take the charge
-xso1   ca   so1  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+* W/L 40: Ron 300 ohm at 1.3 V CM, slow; dummies W/2 each side take the charge.
+* Both legs of a phase share one gate net, so they switch together.
+xso1a  ca   so1  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
 xdo1a  inp  so1b inp  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
 xdo1b  ca   so1b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
-xso2   cb   so2  inn  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
-xdo2a  inn  so2b inn  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xso1b  cb   so1  inn  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo1c  inn  so1b inn  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdo1d  cb   so1b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xso2a  cb   so2  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo2a  inp  so2b inp  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
 xdo2b  cb   so2b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
-xso3   cb   so3  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
-xdo3a  inp  so3b inp  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
-xdo3b  cb   so3b cb   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
-xso4   ca   so4  inn  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
-xdo4a  inn  so4b inn  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
-xdo4b  ca   so4b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xso2b  ca   so2  inn  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
+xdo2c  inn  so2b inn  vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+xdo2d  ca   so2b ca   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
+
+* ---- Calibration short -------------------------------------------------------
+* both conveyor inputs on inp while the outer set is open; DC only, so small
+xsca   ca   sc   inp  vss  sg13_hv_nmos w=4u   l=0.45u ng=1
+xdca   ca   scb  ca   vss  sg13_hv_nmos w=2u   l=0.45u ng=1
+xscb   cb   sc   inp  vss  sg13_hv_nmos w=4u   l=0.45u ng=1
+xdcb   cb   scb  cb   vss  sg13_hv_nmos w=2u   l=0.45u ng=1
 
 * ---- Inner chopper, 100 kHz ------------------------------------------------
 xsi1a  yp   si1  ca   vss  sg13_hv_nmos w=18u  l=0.45u ng=2

@@ -18,11 +18,11 @@ xls_t1   t1     t1_h     t1_hb     vddd vdd vss lvlup
 xls_t0   t0     t0_h     t0_hb     vddd vdd vss lvlup
 
 * ---- Chopper drivers ---------------------------------------------------------
-xdrv     ph1i ph2i ph1o ph2o cal_h so1 so1b so2 so2b so3 so3b so4 so4b
-+        si1 si1b si2 si2b vdd vss chopdrv
+xdrv     ph1i ph2i ph1o ph2o cal_h so1 so1b so2 so2b sc scb
++        si1 si1b si2 si2b do1 do1b do2 do2b vdd vss chopdrv
 
 * ---- Input choppers and pairs ------------------------------------------------
-xcore    inp inn so1 so1b so2 so2b so3 so3b so4 so4b si1 si1b si2 si2b
+xcore    inp inn so1 so1b so2 so2b sc scb si1 si1b si2 si2b
 +        yp yn xp xn ntail_p ntail_n n1p n1n vdd vss core
 
 * ---- Conveyors ---------------------------------------------------------------
@@ -30,8 +30,8 @@ xconv    n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm trkp trkn trkp trkn
 +        ibcv vdd vss conveyor
 
 * ---- Demodulators ------------------------------------------------------------
-* gates shared with the input sets: do1 = so1, do2 = so4, di1 = si1, di2 = si2
-xdem     zp zn outp outn si1 si1b si2 si2b so1 so1b so4 so4b vdd vss demod
+* inner gates shared with the inner input set, outer gates of their own
+xdem     zp zn outp outn si1 si1b si2 si2b do1 do1b do2 do2b vdd vss demod
 
 * ---- Bias and trim -----------------------------------------------------------
 xbias    ibcv ibdac vdd vss bias
@@ -41,15 +41,18 @@ xdac     t5_h t4_h t3_h t2_h t1_h t0_h th_h xp xn ibdac vdd vss trimdac
 xcmp     outp outn strobe_h cmp_q vdd vddd vss strongarm
 
 * ---- Wire loads --------------------------------------------------------------
-* gate nets run from the drivers to both the input and the output sets
-cwso1    so1   vss  40f
-cwso1b   so1b  vss  40f
-cwso2    so2   vss  25f
-cwso2b   so2b  vss  25f
-cwso3    so3   vss  25f
-cwso3b   so3b  vss  25f
-cwso4    so4   vss  40f
-cwso4b   so4b  vss  40f
+* the inner gate nets run from the drivers to both the input and the output
+* sets; the outer ones to one set each
+cwso1    so1   vss  30f
+cwso1b   so1b  vss  30f
+cwso2    so2   vss  30f
+cwso2b   so2b  vss  30f
+cwsc     sc    vss  20f
+cwscb    scb   vss  20f
+cwdo1    do1   vss  25f
+cwdo1b   do1b  vss  25f
+cwdo2    do2   vss  25f
+cwdo2b   do2b  vss  25f
 cwsi1    si1   vss  40f
 cwsi1b   si1b  vss  40f
 cwsi2    si2   vss  40f

@@ -1,35 +1,8 @@
 bias start-up from a supply ramp
 * ============================================================================
-* startup.sp : bias start-up from zero current
+* startup.sp : bias start-up from a 10 us supply ramp
 * ============================================================================
-
-* ---- supplies: 0 to vdd in 10 us, every node at 0 at t = 0 -----------------
-vdd    vdd    0  pwl(0 0 10u {vdd})
-vdac   vdda   0  pwl(0 0 10u {vdd})
-
-* ---- bias and its loads ---------------------------------------------------
-xbias  ibcv   ibdac  vdd    0      bias
-xmld   ld     ld     vdd    vdd    sg13_hv_pmos w=4u l=2u ng=1
-vicv   ld     ibcv   0
-vidac  nda    ibdac  0
-
-* trim DAC at mid-code with the half unit on, X nodes held at 0.6 V
-xdac   vdda 0 0 0 0 0 vdda xp xn nda vdda 0 trimdac
-vxp    xp     0  0.6
-vxn    xn     0  0.6
-
-.save i(vicv) i(vidac) i(vdd) @n.xbias.xms.nsg13_hv_nmos[ids]
-.tran 20n 60u uic
-
-* ---- probes for the measurement -------------------------------------------
-* The bias draws its own supply current plus the two output currents.
-.control
-run
-let icv   = i(vicv)
-let idac  = i(vidac)
-let isu   = @n.xbias.xms.nsg13_hv_nmos[ids]
-let ibias = -i(vdd) + i(vidac)
-.endc
-
+.param tramp=10u tstop=60u
+.include $ROOT/benches/startup.inc
 .include $ROOT/benches/startup.meas
 .end

@@ -47,28 +47,30 @@ xdi2d  yp   si2b yp   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
 
 * ---- Input pairs, wells on vdd ---------------------------------------------
 * body effect lifts the sources, so the drains keep 0.3 V at 125 C and 0.47 V CM
-* 800 um2 a device for 1/f; W/L 50 keeps 12 uA near weak inversion for gm
-xmyp   n1p  yp   ntail_p vdd     sg13_hv_pmos w=200u l=4u ng=8
-xmxp   dp   xp   ntail_p vdd     sg13_hv_pmos w=200u l=4u ng=8
-xmyn   n1n  yn   ntail_n vdd     sg13_hv_pmos w=200u l=4u ng=8
-xmxn   dn   xn   ntail_n vdd     sg13_hv_pmos w=200u l=4u ng=8
+* 800 um2 a device for 1/f; W/L 200 puts 12 uA in weak inversion, where gm/Id
+* is near 14 /V at 125 C (8.8 at W/L 50): the pairs set half the white floor
+xmyp   n1p  yp   ntail_p vdd     sg13_hv_pmos w=400u l=2u ng=16
+xmxp   dp   xp   ntail_p vdd     sg13_hv_pmos w=400u l=2u ng=16
+xmyn   n1n  yn   ntail_n vdd     sg13_hv_pmos w=400u l=2u ng=16
+xmxn   dn   xn   ntail_n vdd     sg13_hv_pmos w=400u l=2u ng=16
 
 * ---- Mirror loads ----------------------------------------------------------
-* diode on the X side. The feedback passes the mirror, so its gates stay
-* small; 20 kohm of degeneration (gm R near 2.5) cuts the devices' thermal
-* and flicker noise instead of a long L. The 2 pF bypass (zero at 4 MHz)
-* takes the degeneration away inside the X loop's bandwidth, where it would
-* put a 5 MHz pole on the diode node.
-xmdp   dp   dp   sdp  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+* diode on the X side. 20 kohm of degeneration (gm R near 2.5) cuts the
+* devices' thermal and flicker noise instead of a long L. The 2 pF bypass
+* (zero at 4 MHz) takes the degeneration away inside the X loop's bandwidth,
+* where it would put a 5 MHz pole on the diode node.
+* W 60 um keeps the output device saturated with n1 near 0.7 V: n1 swings
+* with the signal, and at W 30 um its output conductance cost 2% of gain.
+xmdp   dp   dp   sdp  vss  sg13_hv_nmos w=60u  l=4u  ng=4
 xrdp   sdp  vss  vss  rppd w=1u l=77u
 xcdp   sdp  vss  cap_cmim w=36u l=36u
-xmop   n1p  dp   sop  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xmop   n1p  dp   sop  vss  sg13_hv_nmos w=60u  l=4u  ng=4
 xrop   sop  vss  vss  rppd w=1u l=77u
 xcop   sop  vss  cap_cmim w=36u l=36u
-xmdn   dn   dn   sdn  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xmdn   dn   dn   sdn  vss  sg13_hv_nmos w=60u  l=4u  ng=4
 xrdn   sdn  vss  vss  rppd w=1u l=77u
 xcdn   sdn  vss  cap_cmim w=36u l=36u
-xmon   n1n  dn   son  vss  sg13_hv_nmos w=30u  l=4u  ng=2
+xmon   n1n  dn   son  vss  sg13_hv_nmos w=60u  l=4u  ng=4
 xron   son  vss  vss  rppd w=1u l=77u
 xcon   son  vss  cap_cmim w=36u l=36u
 .ends core

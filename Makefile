@@ -11,7 +11,7 @@ BLOCKS  := build/blocks
 
 include rtl/Makefile.inc
 
-.PHONY: all sim blocks known test meas-test pending clean
+.PHONY: all sim blocks crossings known test meas-test pending clean
 
 all: rtl
 
@@ -34,6 +34,23 @@ blocks: rtl
 	$(SIGNOFF) sim $(CONFIG) comparator --corner tt --samples 6 | tee $(BLOCKS)/comparator_tt.log
 	$(SIGNOFF) sim $(CONFIG) comparator --corner slow --samples 6 | tee $(BLOCKS)/comparator_slow.log
 	$(SIGNOFF) sim $(CONFIG) comparator --corner fast --samples 6 | tee $(BLOCKS)/comparator_fast.log
+
+# ---- Range crossings, outside CI ------------------------------------------------------
+# Each block's shortest bench and the whole circuit at the crossings of
+# benches/crossings.toml; printouts land in build/crossings/BENCH_CORNER.log.
+CROSSINGS       := ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs
+CROSS_BENCHES   := chopdrv demod startup startup_1ms conveyor_dc dac comparator lvlup func
+CROSS_LOGS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)_$(c).log))
+
+crossings: rtl $(CROSS_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim benches/crossings.toml $(call cross_bench,$*) --corner $(call cross_corner,$*) \
+	    -j 1 --samples 0 --out build/crossings/run_$* > $@
+
+cross_corner = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter %_$(c),$(1)),$(c))))
+cross_bench  = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter %_$(c),$(1)),$(patsubst %_$(c),%,$(1)))))
 
 # ---- Known-answer runs of chan: +20 uV and -20 uV at the sensor ----------------------
 known: rtl

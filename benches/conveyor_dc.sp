@@ -6,7 +6,8 @@
 vvdd   vdd  0 {vdd}
 vvddd  vddd 0 {vddd}
 
-* ---- Inputs --------------------------------------------------------------------
+* ---- Inputs, +-71 mV about each CM ----------------------------------------------
+.csparam cdc_half = 0.0355
 vinp   sensp 0 0.65
 vinn   sensn 0 0.65
 rsenp  sensp inp  1k

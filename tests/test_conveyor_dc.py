@@ -61,3 +61,8 @@ def test_missing_device_fails():
 def test_missing_z_node_fails():
     with pytest.raises(SpiceError):
         run_deck(DECK, {"bzn    zn ": "bzn    zx "})
+
+
+def test_missing_amplitude_fails():
+    with pytest.raises(SpiceError):
+        run_deck(DECK, {".csparam cdc_half = 0.018": ""})

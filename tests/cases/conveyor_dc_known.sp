@@ -19,6 +19,7 @@ conveyor_dc measurement known-answer deck
 
 * ---- Supplies and inputs, as in conveyor_dc.sp ---------------------------------
 vvdd   vdd    0  {vdd}
+.csparam cdc_half = 0.018
 vinp   sensp  0  0.65
 vinn   sensn  0  0.65
 rsenp  sensp  inp  1k

@@ -21,10 +21,10 @@ xmnc   vbnc vbnc vss  vss  sg13_hv_nmos w=2.4u l=2u  ng=1
 xmb3   vbpc nb   vss  vss  sg13_hv_nmos w=2u   l=2u  ng=1
 xmpc   vbpc vbpc vdd  vdd  sg13_hv_pmos w=2u   l=3.2u ng=1
 
-* ---- Tails, 24 uA ------------------------------------------------------------
-* 12 uA a pair device: the pair and its mirror set the white noise floor
-xmtp   ntail_p ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
-xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=38.4u l=2u ng=4
+* ---- Tails, 30 uA ------------------------------------------------------------
+* 15 uA a pair device: the pairs set half the white noise floor
+xmtp   ntail_p ibcv vdd vdd sg13_hv_pmos w=48u   l=2u ng=5
+xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=48u   l=2u ng=5
 
 * ---- X stage, plus side ------------------------------------------------------
 * 45 uA source; NMOS at Vov near 0.11 V so that the device and its cascode

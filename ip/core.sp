@@ -55,22 +55,23 @@ xmyn   n1n  yn   ntail_n vdd     sg13_hv_pmos w=400u l=2u ng=16
 xmxn   dn   xn   ntail_n vdd     sg13_hv_pmos w=400u l=2u ng=16
 
 * ---- Mirror loads ----------------------------------------------------------
-* diode on the X side. 20 kohm of degeneration (gm R near 2.5) cuts the
+* diode on the X side. 16 kohm of degeneration (gm R near 2.5) cuts the
 * devices' thermal and flicker noise instead of a long L. The 2 pF bypass
-* (zero at 4 MHz) takes the degeneration away inside the X loop's bandwidth,
-* where it would put a 5 MHz pole on the diode node.
-* W 60 um keeps the output device saturated with n1 near 0.7 V: n1 swings
-* with the signal, and at W 30 um its output conductance cost 2% of gain.
-xmdp   dp   dp   sdp  vss  sg13_hv_nmos w=60u  l=4u  ng=4
-xrdp   sdp  vss  vss  rppd w=1u l=77u
+* (zero at 5 MHz) takes the degeneration away inside the X loop's bandwidth,
+* where it would put a pole near 5 MHz on the diode node.
+* W 90 um keeps the output device saturated with n1 near 0.6 V at 125 C: n1
+* swings with the signal, and at W 30 um its output conductance cost 2% of
+* gain.
+xmdp   dp   dp   sdp  vss  sg13_hv_nmos w=90u  l=4u  ng=6
+xrdp   sdp  vss  vss  rppd w=1u l=61.6u
 xcdp   sdp  vss  cap_cmim w=36u l=36u
-xmop   n1p  dp   sop  vss  sg13_hv_nmos w=60u  l=4u  ng=4
-xrop   sop  vss  vss  rppd w=1u l=77u
+xmop   n1p  dp   sop  vss  sg13_hv_nmos w=90u  l=4u  ng=6
+xrop   sop  vss  vss  rppd w=1u l=61.6u
 xcop   sop  vss  cap_cmim w=36u l=36u
-xmdn   dn   dn   sdn  vss  sg13_hv_nmos w=60u  l=4u  ng=4
-xrdn   sdn  vss  vss  rppd w=1u l=77u
+xmdn   dn   dn   sdn  vss  sg13_hv_nmos w=90u  l=4u  ng=6
+xrdn   sdn  vss  vss  rppd w=1u l=61.6u
 xcdn   sdn  vss  cap_cmim w=36u l=36u
-xmon   n1n  dn   son  vss  sg13_hv_nmos w=60u  l=4u  ng=4
-xron   son  vss  vss  rppd w=1u l=77u
+xmon   n1n  dn   son  vss  sg13_hv_nmos w=90u  l=4u  ng=6
+xron   son  vss  vss  rppd w=1u l=61.6u
 xcon   son  vss  cap_cmim w=36u l=36u
 .ends core

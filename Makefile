@@ -13,7 +13,18 @@ include rtl/Makefile.inc
 
 .PHONY: all sim blocks crossings known test meas-test pending clean
 
-all: rtl
+all: rtl layout
+
+# ---- Layout: the drawn core ---------------------------------------------------------
+# KLayout's Python module draws it; `$(KLAYOUT_PY) layout/core.py --png FILE`
+# also renders the picture.
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(KLAYOUT_PY) layout/core.py $@
 
 # ---- Main job at typical -------------------------------------------------------
 sim: rtl
@@ -38,8 +49,10 @@ blocks: rtl
 # ---- Range crossings, outside CI ------------------------------------------------------
 # Each block's shortest bench and the whole circuit at the crossings of
 # benches/crossings.toml; printouts land in build/crossings/BENCH_CORNER.log.
+# The comparator's offset needs its mismatch samples; the rest run nominal.
 CROSSINGS       := ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs
 CROSS_BENCHES   := chopdrv demod startup startup_1ms conveyor_dc dac comparator lvlup func
+CROSS_SAMPLES_comparator := 6
 CROSS_LOGS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)_$(c).log))
 
 crossings: rtl $(CROSS_LOGS)
@@ -47,7 +60,7 @@ crossings: rtl $(CROSS_LOGS)
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim benches/crossings.toml $(call cross_bench,$*) --corner $(call cross_corner,$*) \
-	    -j 1 --samples 0 --out build/crossings/run_$* > $@
+	    -j 1 --samples $(or $(CROSS_SAMPLES_$(call cross_bench,$*)),0) --out build/crossings/run_$* > $@
 
 cross_corner = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter %_$(c),$(1)),$(c))))
 cross_bench  = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter %_$(c),$(1)),$(patsubst %_$(c),%,$(1)))))

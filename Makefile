@@ -72,10 +72,14 @@ known: rtl
 	$(SIGNOFF) sim $(CONFIG) chan_minus --corner tt --samples 0 | tee $(BLOCKS)/chan_minus_tt.log
 
 # ---- Tests: measurement code, then sign-off, then what is open -------------------------
-# The pending list is printed whatever the verdict, and the verdict is kept.
-test: meas-test
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	    echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+# Every configuration runs whatever the one before it said; the pending list
+# is printed, and the worst verdict is kept.
+CONFIGS := signoff/core.toml signoff/tsia.toml
+
+test: meas-test layout
+	status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 meas-test: rtl
 	$(PYTHON) -m pytest -q tests

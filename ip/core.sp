@@ -9,7 +9,8 @@
 + yp yn xp xn ntail_p ntail_n n1p n1n vdd vss
 
 * ---- Outer chopper, 25 kHz -------------------------------------------------
-* W/L 40: Ron 300 ohm at 1.3 V CM, slow; dummies W/2 each side take the charge.
+* W/L 40: Ron 154 ohm at 1.27 V, slow (300 allowed); W/2 dummies each side
+* take the charge.
 * Both legs of a phase share one gate net, so they switch together.
 xso1a  ca   so1  inp  vss  sg13_hv_nmos w=18u  l=0.45u ng=2
 xdo1a  inp  so1b inp  vss  sg13_hv_nmos w=9u   l=0.45u ng=1

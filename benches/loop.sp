@@ -1,9 +1,16 @@
-* loop : X follower loops and output CM loop, opened for AC with DC kept
+* loop : phase margins of the channel's feedback loops, loads kept
+* ============================================================================
+* loop.sp : phase margins of the channel's feedback loops, loads kept
+* ============================================================================
 * The leaves are wired as in the channel, with the phases held at phase 1 and
-* the trim at mid-code. Each X loop opens between the conveyor's X node and
-* the core's feedback gate, the CM loop between zcm and cmi, each Z-copy
-* tracking loop between the amplifier's output and the cascode gate (1 GH and
-* 1 F).
+* the trim at mid-code. Each loop is opened at a MOS gate by a series voltage
+* source and a shunt current source on the driving side (Tian's double
+* injection), so the gate stays on the loop as its load:
+*   X loops        xp -> xpg, xn -> xng (gates of the core's X devices)
+*   CMFB loop      zcm -> zcmg (gate of the CMFB sense device)
+*   tracking loops tap -> tapg, tan -> tang (gates of the Z-copy cascodes)
+*   CTAT loop      xbias.nv -> gate of xmf, through the bias's own probe vloop
+* loop.meas sets the AC amplitudes; every source here is at 0.
 
 * ---- Supplies ----------------------------------------------------------------
 vvdd   vdd  0 {vdd}
@@ -21,7 +28,7 @@ vlo    lo 0 0
 * ---- Channel leaves ----------------------------------------------------------------
 xcore  inp inn hi lo lo hi lo hi hi lo lo hi yp yn xpg xng ntail_p ntail_n
 +      n1p n1n vdd 0 core
-xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm cmi tap tan tgp tgn
+xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm zcmg tap tan tapg tang
 +      ibcv vdd 0 conveyor
 xdem   zp zn outp outn hi lo lo hi hi lo lo hi vdd 0 demod
 xbias  ibcv ibdac vdd 0 bias
@@ -34,23 +41,20 @@ cwzn   zn   0 30f
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* ---- Loop breaks ---------------------------------------------------------------------
-.param ax_p=0 ax_n=0 ax_cm=0 ac_cm=0 at_p=0 at_n=0
-lbxp   xp   xpg  1g
-cbxp   xpg  ixp  1
-vbxp   ixp  0    dc 0 ac {ax_p + ax_cm}
-lbxn   xn   xng  1g
-cbxn   xng  ixn  1
-vbxn   ixn  0    dc 0 ac {ax_n + ax_cm}
-lbcm   zcm  cmi  1g
-cbcm   cmi  icm  1
-vbcm   icm  0    dc 0 ac {ac_cm}
-lbtp   tap  tgp  1g
-cbtp   tgp  itp  1
-vbtp   itp  0    dc 0 ac {at_p}
-lbtn   tan  tgn  1g
-cbtn   tgn  itn  1
-vbtn   itn  0    dc 0 ac {at_n}
+* ---- Loop breaks: series voltage to the gate, shunt current at the driver -----------
+vbxp   xpg  xp   dc 0 ac 0
+ibxp   0    xp   dc 0 ac 0
+vbxn   xng  xn   dc 0 ac 0
+ibxn   0    xn   dc 0 ac 0
+vbcm   zcmg zcm  dc 0 ac 0
+ibcm   0    zcm  dc 0 ac 0
+vbtp   tapg tap  dc 0 ac 0
+ibtp   0    tap  dc 0 ac 0
+vbtn   tang tan  dc 0 ac 0
+ibtn   0    tan  dc 0 ac 0
+* the CTAT loop's series source is vloop inside the bias; its driving node is
+* reached by the flattened name
+ibbias 0    xbias.nv dc 0 ac 0
 
 .include $ROOT/benches/loop.meas
 .end

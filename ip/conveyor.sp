@@ -28,20 +28,15 @@ xmtn   ntail_n ibcv vdd vdd sg13_hv_pmos w=48u   l=2u ng=5
 
 * ---- X stage, plus side ------------------------------------------------------
 * 45 uA source; NMOS at Vov near 0.11 V so that the device and its cascode
-* stay saturated with X down to 0.45 V at 125 C (gm near 0.7 mS, Rx under
-* 6 ohm);
-* L 3 um for flicker, since their noise current reaches the input through Ri/2
+* stay saturated with X down to 0.45 V at 125 C (gm near 0.7 mS). Rx from the
+* loop deck: 1.2-2.1 ohm at -40 C; at 125 C 2.0-2.4 ohm, and 5.0, 7.2 and
+* 14 ohm (slow, tt, fast) on the side whose X device the sensor's signal
+* starves. L 3 um for flicker, since their noise current reaches the input
+* through Ri/2.
 xmsp   sp   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscp  xp   vbpc sp   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmxcp  xp   vbnc ap   vss  sg13_hv_nmos w=160u l=1u  ng=16
 xmxnp  ap   n1p  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
-* Miller cap: in common mode Ri carries nothing and X is a high-impedance
-* second pole, so the X loop needs pole splitting. 2.5 pF with 7.5 kohm in
-* series (a left-half-plane zero near the CM crossover) holds the CM loop
-* near 65 deg while the differential loop stays above 4 MHz for chopped
-* settling; a larger Cc costs gain, a smaller one the CM margin.
-xccp   xp   ccp  cap_cmim w=40u l=40u
-xrzp   ccp  n1p  vss  rppd w=2u l=57.3u
 
 * ---- Z copy, plus side -------------------------------------------------------
 * same device as the X stage; its cascode gate comes from the tracking amp
@@ -56,8 +51,6 @@ xmsn   sn   ibcv vdd  vdd  sg13_hv_pmos w=72u  l=2u  ng=8
 xmscn  xn   vbpc sn   vdd  sg13_hv_pmos w=72u  l=1u  ng=8
 xmxcn  xn   vbnc an   vss  sg13_hv_nmos w=160u l=1u  ng=16
 xmxnn  an   n1n  vss  vss  sg13_hv_nmos w=240u l=3u  ng=24
-xccn   xn   ccn  cap_cmim w=40u l=40u
-xrzn   ccn  n1n  vss  rppd w=2u l=57.3u
 
 * ---- Z copy, minus side ------------------------------------------------------
 xmzcn  zn   tgn  azn  vss  sg13_hv_nmos w=160u l=1u  ng=16
@@ -88,8 +81,13 @@ xctp   tap  vss  cap_cmim w=26u l=26u
 xctn   tan  vss  cap_cmim w=26u l=26u
 
 * ---- Gain resistors ----------------------------------------------------------
-* one unit segment, 2.5 kohm; Ro/2 is ten units in series
-xri    xp   xn   vss  rppd w=2u l=19.1u
+* Ri is one unit, 2.5 kohm, built as two halves of two whole units in
+* parallel (a half-length unit keeps the full contact resistance); Ro/2 is
+* ten units in series
+xri1a  xp   rim  vss  rppd w=2u l=19.1u
+xri1b  xp   rim  vss  rppd w=2u l=19.1u
+xri2a  rim  xn   vss  rppd w=2u l=19.1u
+xri2b  rim  xn   vss  rppd w=2u l=19.1u
 xrop0  zp   rp1  vss  rppd w=2u l=19.1u
 xrop1  rp1  rp2  vss  rppd w=2u l=19.1u
 xrop2  rp2  rp3  vss  rppd w=2u l=19.1u
@@ -110,6 +108,20 @@ xron6  rn6  rn7  vss  rppd w=2u l=19.1u
 xron7  rn7  rn8  vss  rppd w=2u l=19.1u
 xron8  rn8  rn9  vss  rppd w=2u l=19.1u
 xron9  rn9  zcm  vss  rppd w=2u l=19.1u
+
+* ---- Common-mode compensation of the X loops ---------------------------------
+* In common mode Ri carries nothing, so X is a second high-impedance node
+* after n1 and the X loops need pole splitting; in differential mode Ri/2
+* loads X and they do not. The Ri midpoint carries the X common mode alone,
+* so the Miller capacitors hang there: common mode sees 5.4 pF from X to n1
+* with Ri/2 plus 3.9 kohm in series (a left-half-plane zero), differential
+* mode only 5.4 pF from n1 to its virtual ground. 5.4 pF is the smallest
+* size tried that keeps 60 deg at fast, -40 C; more slows the differential
+* loop, which sets chopped settling (notes/conveyor-cm-loop-margin.md).
+xrmp   rim  mcp  vss  rppd w=2u l=30u
+xcmp   n1p  mcp  cap_cmim w=60u l=60u
+xrmn   rim  mcn  vss  rppd w=2u l=30u
+xcmn   n1n  mcn  cap_cmim w=60u l=60u
 
 * ---- Output common-mode loop -------------------------------------------------
 * vdd/2 reference from two equal rppd strings, 6 uA

@@ -23,7 +23,7 @@ xcore  inp inn hi lo lo hi lo hi hi lo lo hi yp yn xp xn ntail_p ntail_n
 xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm trkp trkn trkp trkn
 +      ibcv vdd 0 conveyor
 xdem   zp zn outp outn hi lo lo hi hi lo lo hi vdd 0 demod
-xbias  ibcv ibdac vdd 0 bias
+xbias  ibcv ibdac ctat ctat vdd 0 bias
 xdac   hi lo lo lo lo lo lo xp xn ibdac vdd 0 trimdac
 cloadp outp 0 2p
 cloadn outn 0 2p

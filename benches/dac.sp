@@ -7,7 +7,7 @@ trim DAC span, LSB and half step
 vdd    vdd    0  pwl(0 0 10u {vdd})
 
 * ---- bias and DAC, X nodes held by sources ----------------------------------
-xbias  ibcv   ibdac  vdd    0      bias
+xbias  ibcv   ibdac  ctat   ctat   vdd    0      bias
 xmld   ibcv   ibcv   vdd    vdd    sg13_hv_pmos w=4u l=2u ng=1
 xdac   t5 t4 t3 t2 t1 t0 th xp xn ibdac vdd 0 trimdac
 

@@ -9,7 +9,7 @@
 *   X loops        xp -> xpg, xn -> xng (gates of the core's X devices)
 *   CMFB loop      zcm -> zcmg (gate of the CMFB sense device)
 *   tracking loops tap -> tapg, tan -> tang (gates of the Z-copy cascodes)
-*   CTAT loop      xbias.nv -> gate of xmf, through the bias's own probe vloop
+*   CTAT loop      nv -> nvg (gate of the bias's xmf)
 * loop.meas sets the AC amplitudes; every source here is at 0.
 
 * ---- Supplies ----------------------------------------------------------------
@@ -31,7 +31,7 @@ xcore  inp inn hi lo lo hi lo hi hi lo lo hi yp yn xpg xng ntail_p ntail_n
 xconv  n1p n1n xp xn ntail_p ntail_n zp zn zcm zcmg tap tan tapg tang
 +      ibcv vdd 0 conveyor
 xdem   zp zn outp outn hi lo lo hi hi lo lo hi vdd 0 demod
-xbias  ibcv ibdac vdd 0 bias
+xbias  ibcv ibdac nv nvg vdd 0 bias
 xdac   hi lo lo lo lo lo lo xp xn ibdac vdd 0 trimdac
 xcmp   outp outn lo cmp_q vdd vddd 0 strongarm
 cwxp   xp   0 30f
@@ -52,9 +52,8 @@ vbtp   tapg tap  dc 0 ac 0
 ibtp   0    tap  dc 0 ac 0
 vbtn   tang tan  dc 0 ac 0
 ibtn   0    tan  dc 0 ac 0
-* the CTAT loop's series source is vloop inside the bias; its driving node is
-* reached by the flattened name
-ibbias 0    xbias.nv dc 0 ac 0
+vbbias nvg  nv   dc 0 ac 0
+ibbias 0    nv   dc 0 ac 0
 
 .include $ROOT/benches/loop.meas
 .end

@@ -8,7 +8,7 @@ vdd    vdd    0  pwl(0 0 {tramp} {vdd})
 vdac   vdda   0  pwl(0 0 {tramp} {vdd})
 
 * ---- bias and its loads ---------------------------------------------------
-xbias  ibcv   ibdac  vdd    0      bias
+xbias  ibcv   ibdac  ctat   ctat   vdd    0      bias
 xmld   ld     ld     vdd    vdd    sg13_hv_pmos w=4u l=2u ng=1
 vicv   ld     ibcv   0
 vidac  nda    ibdac  0

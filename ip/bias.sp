@@ -9,7 +9,9 @@
 * Core 2 x 1.5 uA, reference 1.0 uA, ibcv 10 uA, CTAT bias 0.5 uA,
 * ibdac 0.80 + 1.47 uA at 27 C.
 
-.subckt bias ibcv ibdac vdd vss
+* Ports beyond the block table: nv (drain of xmv) and nvg (gate of xmf). The
+* channel joins them; they are apart so that a bench can open the CTAT loop.
+.subckt bias ibcv ibdac nv nvg vdd vss
 
 * ---- core: weak-inversion NMOS, K = 8 --------------------------------------
 xm1   vn    vn    vss   vss   sg13_hv_nmos w=80u   l=1u   ng=8
@@ -43,7 +45,7 @@ xmd   nd    vr    vss   vss   sg13_hv_nmos w=4u    l=8u   ng=4
 * xccv makes nv dominant over nf; without it a 20 nA step rings at 40 MHz.
 xm6   nv    vp    vdd   vdd   sg13_hv_pmos w=4u    l=4u   ng=1
 xmv   nv    nf    vss   vss   sg13_hv_nmos w=20u   l=2u   ng=4
-xmf   ibdac nv    nf    vss   sg13_hv_nmos w=10u   l=1u   ng=2
+xmf   ibdac nvg   nf    vss   sg13_hv_nmos w=10u   l=1u   ng=2
 xrv   nf    vss   vss         rppd         w=1u    l=1443u
 xccv  nv    vss               cap_cmim     w=15u   l=15u
 

@@ -34,7 +34,7 @@ xconv    n1p n1n xp xn ntail_p ntail_n zp zn zcm zcm trkp trkn trkp trkn
 xdem     zp zn outp outn si1 si1b si2 si2b do1 do1b do2 do2b vdd vss demod
 
 * ---- Bias and trim -----------------------------------------------------------
-xbias    ibcv ibdac vdd vss bias
+xbias    ibcv ibdac ctat ctat vdd vss bias
 xdac     t5_h t4_h t3_h t2_h t1_h t0_h th_h xp xn ibdac vdd vss trimdac
 
 * ---- Comparator --------------------------------------------------------------

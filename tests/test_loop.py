@@ -179,7 +179,7 @@ def test_break_carrying_current_fails():
         run_deck(DECK, {"ileak  xpg    0    0": "ileak  xpg    0    2m"})
 
 
-@pytest.mark.parametrize("old, new", [("zcm", "zcx"), ("vloop", "vprobe")])
+@pytest.mark.parametrize("old, new", [("zcm", "zcx"), ("vbbias", "vprobe")])
 def test_missing_node_or_probe_fails(old, new):
     with pytest.raises(SpiceError):
         run_deck(DECK, {old: new})

@@ -83,8 +83,7 @@ ertn   ntn4   0    ntn3 0    -1
 rotn   ntn4   tan  {rout}
 cltn   tang   0    {cl}
 
-* ---- CTAT loop, inside xbias with its probe as in ip/bias.sp --------------------
-.subckt ctat_loop
+* ---- CTAT loop, opened between nv and nvg as in loop.sp ---------------------------
 egb    ngb    0    nvg  0    {a0b}
 rb1    ngb    nb1  1k
 cb1    nb1    0    {1/(twopi*1k*p1b)}
@@ -94,9 +93,6 @@ cb2    nb3    0    {1/(twopi*1k*p2b)}
 erb    nb4    0    nb3  0    -1
 rob    nb4    nv   {rout}
 clb    nvg    0    {cl}
-vloop  nvg    nv   dc 0
-.ends ctat_loop
-xbias  ctat_loop
 
 * ---- Loop breaks, as in loop.sp ----------------------------------------------------
 * ileak stays at 0 A unless a case drives DC through the plus break
@@ -111,7 +107,8 @@ vbtp   tapg   tap  dc 0 ac 0
 ibtp   0      tap  dc 0 ac 0
 vbtn   tang   tan  dc 0 ac 0
 ibtn   0      tan  dc 0 ac 0
-ibbias 0      xbias.nv dc 0 ac 0
+vbbias nvg    nv   dc 0 ac 0
+ibbias 0      nv   dc 0 ac 0
 
 .include $ROOT/benches/loop.meas
 .end

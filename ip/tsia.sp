@@ -2,7 +2,8 @@
 * tsia.sp : thermal-sensor readout channel, all analog blocks
 * ============================================================================
 * Not a leaf: the benches include it and signoff supplies the leaf cells.
-* cw* capacitors are estimated wire loads on the nets between leaves.
+* cw* capacitors are estimated wire loads on the nets between leaves, outside
+* the drawn core, whose own wiring comes from its extraction.
 .subckt tsia inp inn outp outn ph1i ph2i ph1o ph2o cal strobe th t5 t4 t3 t2 t1 t0
 + cmp_q vdd vddd vss
 

@@ -34,9 +34,9 @@ sim: rtl
 # Each run's printout lands in build/blocks/NAME.log; the review table quotes them.
 blocks: rtl
 	@mkdir -p $(BLOCKS)
-	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner tt --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_tt.log
-	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner slow --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_slow.log
-	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner fast --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_fast.log
+	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner tt --schematic --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_tt.log
+	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner slow --schematic --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_slow.log
+	$(SIGNOFF) sim $(CONFIG) conveyor_dc --corner fast --schematic --at temp=-40,125 | tee $(BLOCKS)/conveyor_dc_fast.log
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at temp=-40,27,125 | tee $(BLOCKS)/dac_tt.log
 	$(SIGNOFF) sim $(CONFIG) dac --corner slow --at temp=-40,125 | tee $(BLOCKS)/dac_slow.log
 	$(SIGNOFF) sim $(CONFIG) dac --corner fast --at temp=-40,125 | tee $(BLOCKS)/dac_fast.log
@@ -50,9 +50,11 @@ blocks: rtl
 # Each block's shortest bench and the whole circuit at the crossings of
 # benches/crossings.toml; printouts land in build/crossings/BENCH_CORNER.log.
 # The comparator's offset needs its mismatch samples; the rest run nominal.
+# conveyor_dc reads the core's devices by their schematic names.
 CROSSINGS       := ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs
 CROSS_BENCHES   := chopdrv demod startup startup_1ms conveyor_dc dac comparator lvlup func
 CROSS_SAMPLES_comparator := 6
+CROSS_FLAGS_conveyor_dc  := --schematic
 CROSS_LOGS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)_$(c).log))
 
 crossings: rtl $(CROSS_LOGS)
@@ -60,7 +62,8 @@ crossings: rtl $(CROSS_LOGS)
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim benches/crossings.toml $(call cross_bench,$*) --corner $(call cross_corner,$*) \
-	    -j 1 --samples $(or $(CROSS_SAMPLES_$(call cross_bench,$*)),0) --out build/crossings/run_$* > $@
+	    -j 1 --samples $(or $(CROSS_SAMPLES_$(call cross_bench,$*)),0) $(CROSS_FLAGS_$(call cross_bench,$*)) \
+	    --out build/crossings/run_$* > $@
 
 cross_corner = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter %_$(c),$(1)),$(c))))
 cross_bench  = $(firstword $(foreach c,$(CROSSINGS),$(if $(filter %_$(c),$(1)),$(patsubst %_$(c),%,$(1)))))

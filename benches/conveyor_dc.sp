@@ -1,6 +1,8 @@
 * conveyor_dc : Z/X transfer and device headroom over input CM
 * Core, conveyors, bias, trim DAC at mid-code and demodulators, all held at
-* phase 1, inputs from DC sources through the sensor's 1 kohm.
+* phase 1, inputs from DC sources through the sensor's 1 kohm. The
+* measurement reads the core's devices by their schematic names, so the bench
+* runs on the schematic (signoff sim --schematic).
 
 * ---- Supplies ----------------------------------------------------------------
 vvdd   vdd  0 {vdd}

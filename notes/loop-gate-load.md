@@ -22,8 +22,9 @@ below the gate's, and at X in common mode it is the other way round.
 Fix: double injection (Tian) at the same gates, with a series voltage source
 and a shunt current source on the driving side, two AC runs each; pairs
 driven in common and in differential mode, every side read. The CTAT loop
-of the bias is opened the same way at the gate of xmf, through a 0 V probe
-in ip/bias.sp. tests/test_loop.py checks the formula on synthetic loops:
+of the bias is opened the same way at the gate of xmf, between the bias's
+ports nv and nvg, which the channel joins (a 0 V probe source inside the
+cell was tried first and replaced, since it put an ideal source in a block). tests/test_loop.py checks the formula on synthetic loops:
 with 20 pF behind 1 kohm at the break, true margin 36.59 deg, double
 injection 36.59 deg, the old break 56.69 deg (tests/cases/loop_unloaded.sp).
 

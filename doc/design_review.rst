@@ -6,17 +6,21 @@ tsia design review
 =========
 
 The plan was reviewed before design work by readers who had only the
-specification, the locked limits and the plan. Each finding is a failing
-case worked through by hand; nothing was simulated in the review. A second
-round read the plan again for three cases. Every case that held is listed
-below with the fix taken and the bench or run that covers it. The status of
-each, with the figures of the latest runs, is in ``docs/review.md``.
+specification, the locked limits and the plan (DR1 to DR6, worked by hand).
+A second reading of the plan added three cases (R2.1 to R2.3). The landed
+first cut was then read against the specification, and each finding was
+shown by simulation on the landed commit (R3.1 to R3.5). The updated plan for
+the repairs and the drawn core was read once more, each finding shown by a
+short run in a scratch copy (P3.1 to P3.5). Every case that held is listed
+below with the fix taken and the bench or run that covers it.
 
 2. Findings
 ===========
 
-The table lists each case, its severity (high: a locked row fails; medium: a
-row fails at a corner or outside the locked corners), the fix and its test.
+The table lists each case, its severity (high: a locked row fails or is
+measured wrongly; medium: a row fails at a corner, outside the locked
+corners or after layout; low: a figure or a record is misleading), the fix
+and its test.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +38,16 @@ row fails at a corner or outside the locked corners), the fix and its test.
      - high
      - NMOS X stage and copies at Vov near 0.11 V, PMOS at 0.3 to 0.4 V, the
        X device cascoded, pair wells on vdd for drain headroom.
-     - ``conveyor_dc`` (Z/X transfer and Vds - Vdsat over CM 0.35-1.3 V);
-       gain at -40 and 125 C at every corner.
+     - ``conveyor_dc`` (Z/X transfer and Vds - Vdsat over CM 0.35-1.3 V,
+       full scale); gain at -40 and 125 C at every corner.
    * - DR2
      - A unit moved between X+ and X- is worth I_u Ri, so the first DAC
        spanned half of the +-16 mV; a sign-only SAR leaves one LSB.
      - high
-     - Unit near 0.27 uA; a half-unit element on during the search and off
-       at done, so the search rounds.
-     - ``dac`` (span and LSB at -40, 27, 125 C); conveyor_offset with
-       mismatch; the logic's rounding cases.
+     - Unit near 0.23 uA with a temperature-flat reference; a half-unit
+       element on during the search and off at done, so the search rounds.
+     - ``dac`` (span and LSB); conveyor_offset with mismatch; the logic's
+       rounding cases (logic bench, not built).
    * - DR3
      - With a 16-cycle wait the MSB was decided before the bias and loops
        had settled at the slow corner.
@@ -57,7 +61,7 @@ row fails at a corner or outside the locked corners), the fix and its test.
      - medium
      - Sized at that crossing with at least 2x pull-down margin; static
        current checked at ff, 125 C, vdd 3.0 V, vddd 1.32 V.
-     - ``lvlup`` at both crossings (make blocks).
+     - ``lvlup`` at the crossings (make crossings).
    * - DR5
      - Dividing by the nominal gain hides an offset at a low-gain corner.
      - medium
@@ -66,28 +70,217 @@ row fails at a corner or outside the locked corners), the fix and its test.
    * - DR6
      - The X-node resistance was missing from the gain budget.
      - medium
-     - X loop gain of several thousand (Rx under 6 ohm).
-     - loop prints the DC loop gain; the model's agreement (not built).
+     - X loop gain and X-stage gm sized for Rx under 6 ohm.
+     - loop prints the differential DC loop gain; the gain rows; the model's
+       agreement (not built).
    * - R2.1
      - The DAC step is PTAT while conveyor offset is mostly threshold
-       mismatch: a code found at -40 C is wrong by millivolts at 125 C, and
-       every chan run calibrates at its own temperature, so no row shows it.
+       mismatch: a code found at -40 C is wrong by millivolts at 125 C.
      - high
      - Temperature-flat DAC reference (I Ri constant over -40 to 125 C).
-     - Own row ``conveyor_offset_hot`` (``trim_drift``: search at -40 C,
-       read at 125 C, same mismatch sample).
+     - Own row ``conveyor_offset_hot`` (``trim_drift``).
    * - R2.2
      - CMRR measured at zero signal: with the sensor connected the Z copies'
        current follows the X CM and the gain moves with it.
      - high
      - The X device cascoded and each Z copy's drain held on it by a
        tracking amplifier.
-     - Own row ``cmrr_signal`` (``cmrr_sig``: the CM step with dVbe(T)
-       applied).
+     - Own row ``cmrr_signal`` (``cmrr_sig``).
    * - R2.3
      - No bench forces the end codes, so a DAC with half the span passes
        every row.
      - medium
      - None needed in the circuit; the span is now measured.
-     - Own rows ``trim_span_up``, ``trim_span_down`` (``dac``, mismatch,
-       every corner, -40 and 125 C) and ``gain_code0``, ``gain_code63``.
+     - Own rows ``trim_span_up``, ``trim_span_down``, ``gain_code0``,
+       ``gain_code63``.
+   * - R3.1
+     - The loop bench broke each X loop with 1 GH and 1 F at the pair's
+       gate, removing its 1.65 pF from X: the row read 54.8 deg where the
+       common-mode loop had 28.5 deg (fast, -40 C) and peaked 6.4 dB at
+       14 MHz. The tracking break dropped a gate load too.
+     - high
+     - Every loop opened by double injection with its load kept, pairs
+       driven in common and differential mode. Miller capacitors from X
+       removed; Ri split into two halves of two whole units each, with
+       3.9 kohm and 5.4 pF from the midpoint to each n1.
+     - Rows x_loop_margin, cm_loop_margin, track_loop_margin and the own row
+       bias_loop_margin; ``tests/test_loop.py`` (a 20 pF load at the break:
+       36.59 deg read, 56.69 deg by the old break).
+   * - R3.2
+     - The pre-trim offset is read at mid-code with the half element on, a
+       quarter LSB of correction (0.14 mV at tt).
+     - low
+     - Labelled: the figure is the offset at mid-code with the half element
+       on, as the SAR holds them during its wait.
+     - ``benches/chan.meas`` header; the results table.
+   * - R3.3
+     - The crossing runs missed the conveyor at 3.0 V and 125 C and at full
+       scale, and left out chopdrv, demod, bias and passives against devices.
+     - low
+     - Crossing corners in ``benches/crossings.toml``; conveyor_dc at
+       +-71 mV; a demodulator bench and a 1 ms start-up bench.
+     - ``make crossings``; table in ``doc/crossings.md``.
+   * - R3.4
+     - The residual (7.3 uV at tt) came from one kind of outer edge: the
+       inp legs' gates came through NOR gates, the inn legs' through NAND
+       gates, and the outer demodulator loaded two of the four nets.
+     - medium
+     - One gate net a phase for both outer legs, a calibration short through
+       its own switches, the outer demodulator on its own drivers, every set
+       interlocked against its other phase and the short.
+     - Rows outer_leg_skew, inner_leg_skew, outer_phase_gap, cal_short_gap,
+       driver_states (``chopdrv``); the offset row.
+   * - R3.5
+     - Gain 25.64 dB with ff devices and wcs passives at 125 C, 0.14 dB above
+       the limit before layout.
+     - medium
+     - X followed Y to 0.969 only (the mirror's output device near the edge
+       of saturation): mirror 90u/4u, pairs 400u/2u, 30 uA tails.
+     - Gain rows on the extracted core; func at ff_wcs (crossings);
+       ``doc/noise_and_gain.md``.
+   * - P3.1
+     - Ri as two half-length segments carries the full contact resistance
+       each: +1.4%, -0.12 dB.
+     - medium
+     - Each half of Ri is two whole units in parallel.
+     - Gain rows; ``dac`` prints Ri (``ri_kohm``).
+   * - P3.2
+     - A small capacitor at the Ri midpoint cannot damp the common-mode X
+       loop: 25-64 pF would be needed.
+     - medium
+     - Crossover measured first (13.8-15.7 MHz); Miller capacitors from the
+       midpoint taken after four options were weighed
+       (``notes/conveyor-cm-loop-margin.md``).
+     - x_loop_margin; cmrr_signal with mismatch.
+   * - P3.3
+     - Symmetric core wiring cannot make the outer legs switch together
+       while the demodulator hangs on two of their gate nets.
+     - medium
+     - As R3.4.
+     - ``chopdrv`` at every corner and at the crossings.
+   * - P3.4
+     - Two rows of 25 um fingers with a ring only put P+ 45 um from a well
+       tie (LU.a).
+     - medium
+     - An ntap strip between the PMOS rows.
+     - DRC of the core in ``signoff/core.toml`` (LU.a and LU.b clean).
+   * - P3.5
+     - The extracted core, netlisted finger by finger, costs simulation time.
+     - low
+     - End dummies as single fingers; budgeted.
+     - The CI run's time, stated with the results.
+
+3. Status
+=========
+
+The table gives the closing figures of each finding. "Run F" is the CI run
+named in the README's results table, on the extracted core. Other runs name
+their commit; all are of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 14 48
+
+   * - Case
+     - Bench or run
+     - Status
+     - Figures
+   * - DR1
+     - gain rows (run F); conveyor_dc at full scale, --schematic, crossings
+       (commit 682b5b3)
+     - closed over the sensor's range; open at CM 0.35 V
+     - See the gain rows. conveyor_dc: see ``doc/crossings.md``. At CM
+       0.35 V, below the sensor's 0.47 V, a device of the X stage leaves
+       saturation.
+   * - DR2
+     - trim_span rows, conveyor_offset row (run F)
+     - closed
+     - See the rows; span 16.36 mV worst at ff_wcs with 6 samples
+       (crossings).
+   * - DR3
+     - chan at slow (run F); startup row (run F)
+     - closed
+     - See the rows.
+   * - DR4
+     - lvlup at the crossings
+     - closed
+     - Pull-down margin 4.43 at ss_cold_3v6 (2 needed); static current
+       1.25 nA at ff_wcs.
+   * - DR5
+     - chan_plus, chan_minus at tt (make known)
+     - closed on commit 50eb46f; not rerun on the extracted core
+     - +28.0 uV with +20 uV at the sensor, -13.5 uV with -20 uV (first cut).
+   * - DR6
+     - loop, differential DC loop gain (commit 08f3941)
+     - open against its budget; the gain rows are met
+     - The "75 dB" quoted for the first cut came from a break that left the
+       other X loop open. Driven differentially the X loop has 54-56 dB at
+       -40 C and 38-49 dB at 125 C; Rx at 125 C is 5.0, 7.2 and 14 ohm
+       (slow, tt, fast) on the side the sensor's signal starves, against a
+       6 ohm budget. Its cost (1.1% at fast, 125 C) is inside the gain rows'
+       figures.
+   * - R2.1
+     - conveyor_offset_hot (run F)
+     - closed
+     - See the row.
+   * - R2.2
+     - cmrr_signal (run F)
+     - closed
+     - See the row.
+   * - R2.3
+     - trim_span_up/down, gain_code0/63 (run F)
+     - closed
+     - See the rows.
+   * - R3.1
+     - loop (run F)
+     - closed
+     - See x_loop_margin, cm_loop_margin, track_loop_margin,
+       bias_loop_margin. Common-mode peaking from the sensor to xp +0.11 dB
+       (fast, -40 C; 9.9 dB before). Cost: 4000 um2 of MIM, 0.03 dB of gain,
+       cmrr_sig at tt 97.7 to 96.6 dB; no current.
+   * - R3.2
+     - chan (run F)
+     - closed (labelled)
+     - The figure keeps its definition and says so.
+   * - R3.3
+     - make crossings
+     - closed
+     - ``doc/crossings.md``.
+   * - R3.4
+     - chan at tt, no mismatch; chopdrv rows (run F)
+     - closed
+     - Residual 0.018 uV at tt with no mismatch on the schematic, 0.30 uV on
+       the extracted core (commit 08f3941); 0.051-0.076 uV for two mismatch
+       samples (schematic). Leg skew 6 to 16 ps at every corner and crossing.
+   * - R3.5
+     - gain rows (run F); func at ff_wcs (crossings)
+     - closed
+     - See the rows and ``doc/crossings.md``.
+   * - P3.1
+     - dac ``ri_kohm`` (crossings)
+     - closed
+     - Ri 2.50 kohm at tt, as one unit.
+   * - P3.2
+     - loop (run F)
+     - closed
+     - As R3.1.
+   * - P3.3
+     - chopdrv (run F; crossings)
+     - closed
+     - As R3.4.
+   * - P3.4
+     - ``signoff run signoff/core.toml`` (run F)
+     - closed
+     - Zero DRC errors; own LU.b figure 16.65 um (limit 20).
+   * - P3.5
+     - CI run time (run F)
+     - recorded
+     - One gain run at tt: 176 s extracted against 140 s schematic (+26%).
+
+4. Not run
+==========
+
+No figure here comes from the model, which is not built yet. chan_plus and
+chan_minus (DR5) were not rerun after the first cut. The crossings ran with
+no mismatch except the comparator and one DAC run. The noise breakdown's
+grouping script is not committed.

@@ -17,12 +17,19 @@ channel is hand-written SPICE on sg13_hv devices, 3.0 to 3.6 V.
 
 ```
  sensor       outer chop    inner chop    conveyor pair (CCII+ x2)              inner demod  outer demod
- dVbe(T) -1k-> NMOS +      -> NMOS +     -> Y+ [core|conveyor] X+ --Ri-- X- [..] Y- -> TG       -> TG    -> outp
- CM Vbe  -1k-> dummies        dummies         Z+ --Ro/2--+--Ro/2-- Z-  (CMFB)      100 kHz     25 kHz  -> outn
-              25 kHz        100 kHz          trim DAC -> X+/X-                                           2 pF each
+ dVbe(T) -1k-> NMOS +      -> NMOS +     -> Y+ [core|conveyor] X+ -Ri/2-+-Ri/2- X- [..] Y- -> TG  -> TG  -> outp
+ CM Vbe  -1k-> dummies        dummies         Z+ --Ro/2--+--Ro/2-- Z-   |(RC to n1p, n1n)  100 kHz 25 kHz -> outn
+              25 kHz        100 kHz          trim DAC -> X+/X-   CMFB on the Ro midpoint                2 pF each
+              cal short (inp to both conveyor inputs) through its own switches
  bias (beta multiplier, PTAT for the conveyors, temperature-flat for the DAC); StrongARM on outp/outn (calibration only)
  tsia_cal (SAR, 1.2 V) -> 9 level shifters -> cal hold, strobe, half-LSB element, trim[5:0];  cmp_q -> tsia_cal
 ```
+
+The core (both chopper sets at the input, both conveyors' input pairs and
+their mirror loads) is drawn: `layout/core.py` places the kit's PCells by
+hand, and every bench simulates its extracted netlist.
+
+![Drawn core](doc/core_layout.png)
 
 ## 3. Results
 
@@ -94,46 +101,49 @@ through reset, trim and chopping with the logic co-simulated in ngspice:
 
     make sim
 
-The tests: measurement tests, then `signoff run signoff/tsia.toml` whole,
-then the list of open items:
+The drawn core (build/gds/core.gds, from layout/core.py):
+
+    make layout
+
+The tests: measurement tests, then `signoff run` on signoff/core.toml (DRC,
+LVS and the core's own rows) and on signoff/tsia.toml (every row of the
+channel, on the extracted core), then the list of open items:
 
     make test
 
-`make blocks` runs the block benches at their crossings and `make known` the
-known-answer runs of chan; their printouts land in build/blocks/.
+Longer runs outside CI: `make crossings` runs each block's shortest bench at
+the range crossings (table in doc/crossings.md), `make blocks` the block
+benches at the locked corners and `make known` the known-answer runs of
+chan; their printouts land in build/.
 
 ## 6. Tools
 
 The project needs `signoff`, the project's sign-off command; only its last
 line `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and
-the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with read_slang, Python 3
-with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for
-each and installs what the package registries serve.
+the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with read_slang, KLayout
+with its Python module (`$PYTHON_EXE`), Magic and netgen (through signoff),
+Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run`
+checks for each and installs what the package registries serve.
 
 ## 7. Files
 
 | folder | contents |
 |---|---|
 | ip/ | one leaf cell a file (core, conveyor, demod, chopdrv, bias, trimdac, strongarm, lvlup) and the channel tsia.sp |
+| layout/ | core.py (the drawn core) and rules.py (own check of LU.b and the wide-metal spacing) |
 | rtl/ | tsia_cal.sv, its co-simulation wrapper and build rules |
-| benches/ | ngspice decks, their measurement files (.meas) and shared includes |
-| signoff/ | tsia.toml, the locked limits and the pending list |
-| tests/ | measurement tests (pytest) and their decks in tests/cases/ |
-| doc/, docs/ | the design review and its closing table |
+| benches/ | ngspice decks, their measurement files (.meas), shared includes and the crossing corners |
+| signoff/ | tsia.toml (channel), core.toml (drawn core), the locked limits and the pending list |
+| tests/ | measurement tests (pytest), their decks in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, crossings, noise and gain breakdown, layout plot |
 | notes/ | design failures met, with cause and fix |
 
 ## 8. Status
 
-Every block is a first cut on transistors, and the whole circuit calibrates,
-chops and reads the sensor at every corner with the logic in the run. All
-figures are from schematics with estimated wire loads; nothing is drawn or
-extracted yet. Not built yet, and listed in `signoff/pending` with every row
-that they leave unmeasured: the Python model and its bench, the logic's own
-bench, reset test and flow, the drawn core with its rule scripts, the four
-planted faults and the datasheet. The review findings and the runs that
-close them are in `docs/review.md`; design failures met on the way are in
-`notes/`.
-
-A chan run takes about 6.7 minutes on one core at the typical corner
-(longer at the slow corner); the whole CI run takes about half an hour on
-eight cores.
+Every block is on transistors and the core is drawn, extracted and
+simulated in every bench. Not built yet, and listed in `signoff/pending`
+with every row that they leave unmeasured: the Python model and its bench,
+the logic's own bench, reset test and flow, the circuit and logic faults and
+the datasheet. The review findings and the runs that close them are in
+`doc/design_review.rst`; the range crossings in `doc/crossings.md`; design
+failures met on the way in `notes/`.

@@ -207,9 +207,10 @@ their commit; all are of 2026-12-24.
      - Pull-down margin 4.43 at ss_cold_3v6 (2 needed); static current
        1.25 nA at ff_wcs.
    * - DR5
-     - chan_plus, chan_minus at tt (make known)
-     - closed on commit 50eb46f; not rerun on the extracted core
-     - +28.0 uV with +20 uV at the sensor, -13.5 uV with -20 uV (first cut).
+     - chan_plus, chan_minus at tt, extracted core (commit 6f6363c)
+     - closed
+     - vos_res_signed +21.18 uV with +20 uV at the sensor and -20.58 uV with
+       -20 uV: each moves by more than 20 uV from the 0.30 uV between them.
    * - DR6
      - loop, differential DC loop gain (commit 08f3941)
      - open against its budget; the gain rows are met
@@ -280,7 +281,6 @@ their commit; all are of 2026-12-24.
 4. Not run
 ==========
 
-No figure here comes from the model, which is not built yet. chan_plus and
-chan_minus (DR5) were not rerun after the first cut. The crossings ran with
-no mismatch except the comparator and one DAC run. The noise breakdown's
-grouping script is not committed.
+No figure here comes from the model, which is not built yet. The crossings
+ran with no mismatch except the comparator and one DAC run. The noise
+breakdown's grouping script is not committed.

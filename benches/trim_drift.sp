@@ -4,9 +4,10 @@
 * (sign of the held output, same rounding element), so that the figure shows
 * the drift of the trim alone.
 
-* ---- Supplies ----------------------------------------------------------------
-vvdd   vdd  0 {vdd}
-vvddd  vddd 0 {vddd}
+* ---- Supplies, ramped 0-10 us -------------------------------------------------
+vvdd   vdd  0 pwl(0 0 10u {vdd})
+vvddd  vddd 0 pwl(0 0 10u {vddd})
+.csparam trd_vddd = {vddd}
 
 * ---- Sensor at its DC point, phases held -------------------------------------------
 bsenp  sensp 0 v = 0.65 - 1.8m*(temper-27)
@@ -23,13 +24,29 @@ vph2o  ph2o 0 0
 * ---- Calibration inputs, set by the search ----------------------------------------
 vcal   cal    0 {vddd}
 vstr   strobe 0 0
-vth    th     0 {vddd}
-vt5    t5     0 0
-vt4    t4     0 0
-vt3    t3     0 0
-vt2    t2     0 0
-vt1    t1     0 0
-vt0    t0     0 0
+vth    ths    0 {vddd}
+vt5    t5s    0 0
+vt4    t4s    0 0
+vt3    t3s    0 0
+vt2    t2s    0 0
+vt1    t1s    0 0
+vt0    t0s    0 0
+
+* ---- Edges of about 2 ns on the stepped inputs --------------------------------------
+rth    ths    th     100k
+cth    th     0      20f
+rt5    t5s    t5     100k
+ct5    t5     0      20f
+rt4    t4s    t4     100k
+ct4    t4     0      20f
+rt3    t3s    t3     100k
+ct3    t3     0      20f
+rt2    t2s    t2     100k
+ct2    t2     0      20f
+rt1    t1s    t1     100k
+ct1    t1     0      20f
+rt0    t0s    t0     100k
+ct0    t0     0      20f
 
 * ---- Channel and loads -----------------------------------------------------------
 .include $ROOT/ip/tsia.sp

@@ -174,7 +174,8 @@ and its test.
 =========
 
 The table gives the closing figures of each finding. "Run F" is the CI run
-named in the README's results table, on the extracted core. Other runs name
+of commit 7012aa1 (2026-12-24, clean clone), whose table is the README's
+results table, on the extracted core. Other runs name
 their commit; all are of 2026-12-24.
 
 .. list-table::
@@ -251,8 +252,9 @@ their commit; all are of 2026-12-24.
      - chan at tt, no mismatch; chopdrv rows (run F)
      - closed
      - Residual 0.018 uV at tt with no mismatch on the schematic, 0.30 uV on
-       the extracted core (commit 08f3941); 0.051-0.076 uV for two mismatch
-       samples (schematic). Leg skew 6 to 16 ps at every corner and crossing.
+       the extracted core (commit 08f3941); 0.63 uV worst of the mismatch run
+       on the extracted core (run F; 12.0 uV on the first cut). Leg skew 6 to
+       16 ps at every corner and crossing.
    * - R3.5
      - gain rows (run F); func at ff_wcs (crossings)
      - closed
@@ -277,6 +279,7 @@ their commit; all are of 2026-12-24.
      - CI run time (run F)
      - recorded
      - One gain run at tt: 176 s extracted against 140 s schematic (+26%).
+       Whole CI run on commit 7012aa1: 27.3 minutes on 8 cores.
 
 4. Not run
 ==========

@@ -33,44 +33,73 @@ hand, and every bench simulates its extracted netlist.
 
 ## 3. Results
 
-The table below is `spec/table.md` of `signoff run signoff/tsia.toml` on
-commit 69a90cb, run by `.ci/run` in a clean clone on 2026-12-24. Every figure
-is from the schematic (no layout is extracted yet, and the model is not
-built); "Where" names the corner, temperature and mismatch sample of the
-worst value. Rows after the logic and flow rows are the project's own.
+The tables below are `spec/table.md` of `signoff run` on commit 7012aa1, run
+by `.ci/run` in a clean clone on 2026-12-24 (27.3 minutes on 8 cores,
+186 measurement tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for
+the channel with only the pending rows open). The core is drawn, and every
+bench simulates its extracted netlist; the other blocks are schematics with
+estimated wire loads. The Status column is signoff's own, which calls a row
+"on the schematic" whenever a bench holds any schematic block, so the Core
+column says which core was simulated. No figure comes from the model, which
+is not built. "Where" names the corner, temperature and mismatch sample of
+the worst value. Rows after the logic and flow rows are the project's own.
+The pre-trim offset is read at mid-code with the half element on, as the
+logic holds them during its wait, so it includes a quarter LSB of correction.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+|---|---|---|---|---|---|---|---|---|
+| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.838 | dB | slow temp=125 | 25.838 | 25.878 | met on the schematic | extracted |
+| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62551 | uV | fast sample 3 | 0.24349 | 0.62551 | met on the schematic | extracted |
+| Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31496 | mV | fast sample 5 | 0.021448 | 0.31496 | met on the schematic | extracted |
+| Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.82262 | mV | tt sample 1 | 0.014235 | 1.5845 | measured on the schematic (stretch) | extracted |
+| Calibration completes after reset, whole circuit with its logic | at most 100 | 43.501 | us | tt sample 1 | 43.501 | 43.501 | met on the schematic | extracted |
+| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.73 | dB | fast sample 3 | 133.73 | 166.94 | met on the schematic | extracted |
+| White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 34.304 | nV/rtHz | slow temp=125 | 31.394 | 34.304 | met on the schematic | extracted |
+| Power from both supplies while chopping | at most 1.2 | 1.1091 | mW | tt | 1.1091 | 1.1091 | met on the schematic | extracted |
+| Chopped baseband noise, model estimate from .noise | at most 30 |  | nV/rtHz |  |  |  | not measured (stretch) | |
+| Chopped baseband noise over the white floor, model estimate from .noise (not below 1) | at least 1 |  |  |  |  |  | not measured (stretch) | |
+| Whole circuit from reset: calibrates, chops and reads the sensor (typical) | at least 25.5, at most 26.5 | 25.867 | dB | tt | 25.867 | 25.867 | met on the schematic | extracted |
+| Whole circuit from reset: calibrates, chops and reads the sensor | at least 25.5, at most 26.5 | 25.846 | dB | slow | 25.846 | 25.867 | met on the schematic | extracted |
+| Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 62.086 | deg | fast temp=-40 | 62.086 | 78.545 | met on the schematic | extracted |
+| Phase margin of the output common-mode feedback loop | at least 50 | 64.989 | deg | fast temp=125 | 64.989 | 72.036 | met on the schematic | extracted |
+| Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic | extracted |
+| Model gain against the transistors' gain at the same corner | at most 2 |  | % |  |  |  | not measured | |
+| Self-checking bench of the calibration logic around its model: failed checks | at most 0 |  |  |  |  |  | not measured | |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | |
+| Routed logic: DRC, antenna and routing violations | at most 0 |  |  |  |  |  | not measured | |
+| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
+| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
+| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
+| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
+| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic | extracted |
+| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic | extracted |
+| Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic | extracted |
+| Trim reach at code 63, input-referred correction (lowers the output) | at least 16 | 16.906 | mV | fast temp=-40 sample 1 | 16.906 | 18.851 | met on the schematic | extracted |
+| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 84.947 | dB | fast sample 4 | 84.947 | 129.94 | met on the schematic | extracted |
+| Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.27986 | mV | fast sample 5 | 0.00055737 | 0.27986 | met on the schematic | extracted |
+| Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 80.563 | deg | fast temp=-40 | 80.563 | 82.791 | met on the schematic | extracted |
+| Largest skew between the inp and inn legs of the outer set at one edge | at most 20 | 10.65 | ps | fast | 6.04 | 10.65 | met on the schematic | extracted |
+| Largest skew between the legs of the inner set at one edge | at most 20 | 13 | ps | fast | 8.36 | 13 | met on the schematic | extracted |
+| Non-overlap of the outer phases at the switch gates, input set and demodulator | at least 0 | 21.407 | ns | fast | 21.407 | 21.596 | met on the schematic | extracted |
+| Break-before-make of every set when cal falls or rises (short against outer set) | at least 0 | 0.18696 | ns | fast | 0.18696 | 0.47786 | met on the schematic | extracted |
+| Switch gate nets off their rail in calibration and in the four chopping phases | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Phase margin of the bias's CTAT regulation loop | at least 50 | 79.068 | deg | fast temp=125 | 79.068 | 84.131 | met on the schematic | extracted |
+
+The drawn core alone (`signoff/core.toml`, same run): zero DRC errors in the
+kit's deck, an LVS match, 31,286 um2, and the rows below, from its extracted
+netlist (on-resistance) and from the project's own rule script on its GDS.
+The planted layout fault (tests/faults/core_no_left_ties.patch) is caught by
+the LU.b row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.664 | dB | fast temp=125 | 25.664 | 25.82 | met on the schematic |
-| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 12.012 | uV | fast sample 4 | 0.56017 | 12.012 | met on the schematic |
-| Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31039 | mV | slow sample 3 | 0.025071 | 0.31039 | met on the schematic |
-| Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.8639 | mV | tt sample 1 | 0.061363 | 1.2675 | measured on the schematic (stretch) |
-| Calibration completes after reset, whole circuit with its logic | at most 100 | 43.501 | us | tt sample 1 | 43.501 | 43.501 | met on the schematic |
-| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 96.242 | dB | tt sample 4 | 96.242 | 111.44 | met on the schematic |
-| White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 40.86 | nV/rtHz | slow temp=125 | 38.2 | 40.86 | met on the schematic |
-| Power from both supplies while chopping | at most 1.2 | 1.0693 | mW | tt | 1.0693 | 1.0693 | met on the schematic |
-| Chopped baseband noise, model estimate from .noise | at most 30 |  | nV/rtHz |  |  |  | not measured (stretch) |
-| Chopped baseband noise over the white floor, model estimate from .noise (not below 1) | at least 1 |  |  |  |  |  | not measured (stretch) |
-| Whole circuit from reset: calibrates, chops and reads the sensor (typical) | at least 25.5, at most 26.5 | 25.806 | dB | tt | 25.806 | 25.806 | met on the schematic |
-| Whole circuit from reset: calibrates, chops and reads the sensor | at least 25.5, at most 26.5 | 25.664 | dB | fast | 25.664 | 25.806 | met on the schematic |
-| Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 54.837 | deg | fast temp=-40 | 54.837 | 73.485 | met on the schematic |
-| Phase margin of the output common-mode feedback loop | at least 50 | 64.579 | deg | fast temp=125 | 64.579 | 71.651 | met on the schematic |
-| Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic |
-| Model gain against the transistors' gain at the same corner | at most 2 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around its model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routed logic: DRC, antenna and routing violations | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.65 | dB | fast temp=125 | 25.65 | 25.816 | met on the schematic |
-| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.65 | dB | fast temp=125 | 25.65 | 25.816 | met on the schematic |
-| Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic |
-| Trim reach at code 63, input-referred correction (lowers the output) | at least 16 | 16.906 | mV | fast temp=-40 sample 1 | 16.906 | 18.851 | met on the schematic |
-| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 81.54 | dB | fast sample 1 | 81.54 | 122.22 | met on the schematic |
-| Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.86168 | mV | slow sample 5 | 0.072753 | 0.86168 | met on the schematic |
-| Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 79.293 | deg | fast temp=-40 | 79.293 | 81.998 | met on the schematic |
+| Outer chopper switch on-resistance, worst of the four, gate at vdd, 1.27 V at source and drain | at most 300 | 154.16 | ohm | slow | 134.93 | 154.16 | met |
+| LU.b: farthest point of any N+ area outside an n-well from a substrate tie | at most 20 | 16.65 | um | tt | 16.65 | 16.65 | met |
+| M1.e: spaces under 0.22 um beside Metal1 wider than 0.3 um, run above 1 um | at most 0 | 0 |  | tt | 0 | 0 | met |
+| M1.f: spaces under 0.6 um beside Metal1 wider than 10 um, run above 10 um | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Mn.e: spaces under 0.24 um beside Metal2-5 wider than 0.39 um, run above 1 um | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Mn.f: spaces under 0.6 um beside Metal2-5 wider than 10 um, run above 10 um | at most 0 | 0 |  | tt | 0 | 0 | met |
+| TM2.bR: spaces under 5 um beside TopMetal2 wider than 5 um, run above 50 um | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## 4. Ports
 

@@ -48,8 +48,9 @@ xdi2d  yp   si2b yp   vss  sg13_hv_nmos w=9u   l=0.45u ng=1
 
 * ---- Input pairs, wells on vdd ---------------------------------------------
 * body effect lifts the sources, so the drains keep 0.3 V at 125 C and 0.47 V CM
-* 800 um2 a device for 1/f; W/L 200 puts 12 uA in weak inversion, where gm/Id
-* is near 14 /V at 125 C (8.8 at W/L 50): the pairs set half the white floor
+* 800 um2 a device for 1/f; W/L 200 puts 15 uA near weak inversion, where
+* gm/Id is near 14 /V at 125 C (8.8 at W/L 50): the pairs set half the white
+* floor
 xmyp   n1p  yp   ntail_p vdd     sg13_hv_pmos w=400u l=2u ng=16
 xmxp   dp   xp   ntail_p vdd     sg13_hv_pmos w=400u l=2u ng=16
 xmyn   n1n  yn   ntail_n vdd     sg13_hv_pmos w=400u l=2u ng=16

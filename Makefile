@@ -74,6 +74,60 @@ known: rtl
 	$(SIGNOFF) sim $(CONFIG) chan_plus --corner tt --samples 0 | tee $(BLOCKS)/chan_plus_tt.log
 	$(SIGNOFF) sim $(CONFIG) chan_minus --corner tt --samples 0 | tee $(BLOCKS)/chan_minus_tt.log
 
+# ---- Stock flow of the calibration logic -----------------------------------------------
+# OpenROAD-flow-scripts on ihp-sg13g2 into build/flow; the routed block's picture
+# is build/flow/reports/ihp-sg13g2/tsia_cal/base/final_routing.webp.png.
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
+# ---- Long records of the model, outside CI -------------------------------------------
+# The model bench at tt at -40, 27 and 125 C feeds all three; chan runs beside it
+# on the transistors for the drift. Results in build/model/, written up in
+# doc/model.md with the plots of doc/model_plots.py. About 9 (model), 15 (chan),
+# 1 and 20 minutes on one thread.
+MODEL_OUT := build/model
+MODEL_RUN := $(MODEL_OUT)/run.done
+.PHONY: model-drift model-ripple model-mismatch
+
+$(MODEL_RUN):
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,27,125 -j 1 --out $(MODEL_OUT)/run
+	touch $@
+
+model-drift: rtl $(MODEL_RUN)
+	$(SIGNOFF) sim $(CONFIG) chan --corner tt --samples 0 --at temp=-40,27,125 -j 1 --out $(MODEL_OUT)/chan
+	$(PYTHON) model/records.py drift $(MODEL_OUT)/run $(MODEL_OUT)/chan $(MODEL_OUT)/drift
+	$(PYTHON) doc/model_plots.py drift $(MODEL_OUT)/drift doc/model_drift.png
+
+model-ripple: $(MODEL_RUN)
+	$(PYTHON) model/records.py ripple $(MODEL_OUT)/run $(MODEL_OUT)/ripple
+	$(PYTHON) doc/model_plots.py ripple $(MODEL_OUT)/ripple doc/model_ripple.png
+
+model-mismatch: $(MODEL_RUN)
+	$(PYTHON) model/records.py mismatch $(MODEL_OUT)/run $(MODEL_OUT)/mismatch --seeds 20 --inj-seeds 8
+	$(PYTHON) doc/model_plots.py mismatch $(MODEL_OUT)/mismatch doc/model_mismatch.png
+
+# ---- Datasheet curves, outside CI --------------------------------------------------------
+# Plot runs into build/plots, then doc/plots.py draws doc/fig_*.png from them
+# and from the values of the last `make test` (build/signoff/tsia/spec/values.csv).
+PLOTS       := build/plots
+PLOT_TEMPS  := -40,0,27,60,90,125
+.PHONY: plots
+
+plots: rtl layout
+	@mkdir -p $(PLOTS)
+	for corner in tt slow fast; do \
+	    $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --at temp=$(PLOT_TEMPS) -j 6 --out $(PLOTS)/gain_$$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) trim_sweep --corner $$corner -j 1 --out $(PLOTS)/trim_sweep_$$corner || exit 1; \
+	done
+	for corner in tt slow fast; do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --at temp=125 -j 1 --out $(PLOTS)/model_$$corner & \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) cal_wave --corner tt -j 1 --out $(PLOTS)/cal_wave_tt; status=$$?; \
+	for job in 1 2 3; do wait -n || status=1; done; exit $$status
+	$(PYTHON) doc/plots.py $(PLOTS) build/signoff/tsia/spec/values.csv
+	$(KLAYOUT_PY) layout/core.py build/gds/core.gds --png doc/core_layout.png
+
 # ---- Tests: measurement code, then sign-off, then what is open -------------------------
 # Every configuration runs whatever the one before it said; the pending list
 # is printed, and the worst verdict is kept.

@@ -1,15 +1,21 @@
 * ============================================================================
 * cal_cosim.inc : calibration logic co-simulated through d_cosim
 * ============================================================================
+* Nets: clk, rst_n, recal and cmp_q in; cal, strobe, th, t5-t0 and done out,
+* each at vddd through a kit buffer. span_err stays on the digital node
+* cosim_span: a buffer here would take mismatch draws ahead of the channel's
+* and move every sample of the whole-circuit benches.
 
 * ---- Inputs ------------------------------------------------------------------
-acosim_in   [clk rst_n cmp_q]
-+           [cosim_clk cosim_rst_n cosim_cmp_q]                     cosim_adc
+* recal stays low unless the deck drives it.
+rcosim_recal  recal  0  1meg
+acosim_in   [clk rst_n recal cmp_q]
++           [cosim_clk cosim_rst_n cosim_recal cosim_cmp_q]         cosim_adc
 
 * ---- Logic -------------------------------------------------------------------
-acosim_rtl  [cosim_clk cosim_rst_n cosim_cmp_q]
+acosim_rtl  [cosim_clk cosim_rst_n cosim_recal cosim_cmp_q]
 +           [cosim_cal cosim_strobe cosim_th cosim_t5 cosim_t4 cosim_t3
-+            cosim_t2 cosim_t1 cosim_t0 cosim_done]                  cosim_rtl
++            cosim_t2 cosim_t1 cosim_t0 cosim_done cosim_span]       cosim_rtl
 
 * ---- Outputs -----------------------------------------------------------------
 acosim_out  [cosim_cal cosim_strobe cosim_th cosim_t5 cosim_t4 cosim_t3

@@ -13,8 +13,10 @@ from spice import ROOT, SpiceError, run_deck
 INCLUDE = ROOT / "benches" / "cal_cosim.inc"
 IMAGE_REF = "$ROOT/build/tsia_cal.vvp"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-DONE_US = 12 + 44
-RESET_WORD = 0b1011000000
+RESET_US = 12
+STROBE_US = RESET_US + 32.5          # first strobe: 33rd edge after reset
+DONE_US = RESET_US + 45.5            # done: 46th edge
+RESET_WORD = 0b10110000000           # cal, th and trim 32; done and span_err low
 
 
 @pytest.fixture(scope="module")
@@ -48,17 +50,19 @@ def run_case(name, include, extra=None):
     return run_deck(name, replace | (extra or {}))
 
 
-def smoke(scratch, target, offset_lsb):
-    line = ".param offset_lsb = 21.6"
-    return run_case("cosim_smoke.sp", include_for(scratch, target),
-                    {line: f".param offset_lsb = {offset_lsb}"})
+def smoke(scratch, target, offset_lsb, recal_us=None):
+    replace = {".param offset_lsb = 21.6": f".param offset_lsb = {offset_lsb}"}
+    if recal_us is not None:
+        replace |= {".param t_recal    = 1": f".param t_recal    = {recal_us}u",
+                    ".param t_stop     = 70u": ".param t_stop     = 110u"}
+    return run_case("cosim_smoke.sp", include_for(scratch, target), replace)
 
 
 # ---- bit order of the bracketed lists --------------------------------------
-def pass_word(clk, rst_n, cmp_q):
-    """cosim_pass.v with din = {clk, rst_n, cmp_q}, dout MSB first from cal."""
-    bits = [clk, rst_n, cmp_q, 1 - clk, 1 - rst_n, 1 - cmp_q,
-            1, 0, clk | rst_n, rst_n | cmp_q]
+def pass_word(clk, rst_n, recal, cmp_q):
+    """cosim_pass.v with din = {clk, rst_n, recal, cmp_q}, dout MSB first from cal."""
+    bits = [clk, rst_n, recal, cmp_q, 1 - clk, 1 - rst_n, 1 - recal, 1 - cmp_q,
+            1, clk | rst_n, recal | cmp_q]
     return int("".join(map(str, bits)), 2)
 
 
@@ -67,7 +71,7 @@ def test_bit_order(scratch):
     source = ROOT / "tests" / "cases" / "cosim_pass.v"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(source)], check=True)
     figures = run_case("cosim_pass.sp", include_for(scratch, image))
-    patterns = [(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1)]
+    patterns = [(0, 0, 0, 0), (1, 0, 0, 0), (0, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 1)]
     for index, pattern in enumerate(patterns):
         assert figures[f"word_{index}"] == pass_word(*pattern), pattern
 
@@ -78,24 +82,38 @@ def test_reset_state_and_wait(scratch, image):
     assert figures["word_0"] == RESET_WORD
     assert figures["word_1"] == RESET_WORD
     assert figures["mid_levels"] == 0
-    assert figures["t_strobe_us"] == pytest.approx(DONE_US - 11.5, abs=0.1)
+    assert figures["t_strobe_us"] == pytest.approx(STROBE_US, abs=0.1)
 
 
-@pytest.mark.parametrize("offset_lsb, code", [
-    (21.6, 22), (21.4, 21),
-    (31.6, 32), (31.4, 31),
-    (0.6, 1), (0.4, 0),
-    (62.6, 63), (62.4, 62),
-    (70.0, 63), (-3.0, 0),
+# span_err: below code 0 by more than 1/2 LSB, or above code 63 (half off)
+@pytest.mark.parametrize("offset_lsb, code, span_err", [
+    (21.6, 22, 0), (21.4, 21, 0),
+    (31.6, 32, 0), (31.4, 31, 0),
+    (0.6, 1, 0), (0.4, 0, 0),
+    (62.6, 63, 0), (62.4, 62, 0),
+    (-0.4, 0, 0), (-0.6, 0, 1),
+    (62.9, 63, 0), (63.1, 63, 1),
+    (70.0, 63, 1), (-3.0, 0, 1),
 ])
-def test_rounded_search(scratch, image, offset_lsb, code):
+def test_rounded_search(scratch, image, offset_lsb, code, span_err):
     figures = smoke(scratch, image, offset_lsb)
     assert figures["code"] == code
-    assert figures["word_2"] == (code << 1) | 1
-    assert abs(figures["t_done_us"] - DONE_US) <= 1.0
+    assert figures["span_err"] == span_err
+    assert figures["word_2"] == (code << 2) | 0b10 | span_err
+    assert figures["t_done_us"] == pytest.approx(DONE_US, abs=0.1)
     assert figures["t_cal_us"] == pytest.approx(figures["t_done_us"], abs=0.01)
-    assert figures["strobes"] == 6
+    assert figures["strobes"] == 7
     assert figures["strobe_after_done"] == 0
+
+
+def test_recal_after_done(scratch, image):
+    # recal high 60.2-61.2 us: sampled by the edge at 60.5 us
+    figures = smoke(scratch, image, -3.0, recal_us=60.2)
+    assert figures["t_done_us"] == pytest.approx(DONE_US, abs=0.1)
+    assert figures["t_undone_us"] == pytest.approx(60.5, abs=0.1)
+    assert figures["t_redone_us"] == pytest.approx(60.5 + 46, abs=0.1)
+    assert figures["strobes"] == 14
+    assert figures["word_2"] == (0 << 2) | 0b10 | 1
 
 
 # ---- broken images must fail -----------------------------------------------

@@ -12,9 +12,14 @@ bit order through the co-simulation include
 vvddd  vddd   0  {vddd}
 vclk   clk    0  pwl(0 0 2u 0 2.001u {vddd} 4u {vddd} 4.001u 0)
 vrst   rst_n  0  pwl(0 0 4u 0 4.001u {vddd} 6u {vddd} 6.001u 0)
-vcmp   cmp_q  0  pwl(0 0 6u 0 6.001u {vddd} 8u {vddd} 8.001u 0)
+vrec   recal  0  pwl(0 0 6u 0 6.001u {vddd} 8u {vddd} 8.001u 0)
+vcmp   cmp_q  0  pwl(0 0 8u 0 8.001u {vddd} 10u {vddd} 10.001u 0)
 
 .include $ROOT/benches/cal_cosim.inc
+
+* span_err from the digital node that the include leaves unbridged
+acosim_span  [cosim_span] [cosim_a_span]  cosim_dac
+xcosim_span  span_err  cosim_a_span  vddd  0  sg13g2_buf_1
 
 .csparam vhalf = {vddd/2}
 
@@ -25,14 +30,14 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
 option method=gear reltol=1e-4
-save cal strobe th t5 t4 t3 t2 t1 t0 done
-tran 10n 8u 0 20n
+save cal strobe th t5 t4 t3 t2 t1 t0 done span_err
+tran 10n 10u 0 20n
 
-* ---- Output word in each pattern, cal as bit 9 -----------------------------
+* ---- Output word in each pattern, cal as bit 10 ----------------------------
 let pattern = 0
-foreach sample 1u 3u 5u 7u
+foreach sample 1u 3u 5u 7u 9u
   let word = 0
-  foreach net cal strobe th t5 t4 t3 t2 t1 t0 done
+  foreach net cal strobe th t5 t4 t3 t2 t1 t0 done span_err
     let level = -1
     meas tran level find v($net) at=$sample
     if level lt 0

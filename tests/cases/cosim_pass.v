@@ -6,10 +6,10 @@
 // Every output bit gets its own function of the inputs over the four input
 // patterns of cosim_pass.sp, so any swap or reversal changes a word.
 module cosim_pass (
-    input  wire [2:0] din,
-    output wire [9:0] dout
+    input  wire [3:0]  din,
+    output wire [10:0] dout
 );
 
-    assign dout = {din, ~din, 1'b1, 1'b0, din[2] | din[1], din[1] | din[0]};
+    assign dout = {din, ~din, 1'b1, din[3] | din[2], din[1] | din[0]};
 
 endmodule

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ============================================================================
+# rtl_bench.py : run the logic bench and reset test in Icarus
+# ============================================================================
+"""Compile and run both Icarus benches of tsia_cal and print their figures.
+
+Prints cases, checks, metastable (decisions taken at random) and failures of
+the self-checking bench, and samples and unknown_outputs of the reset test,
+one "name = number" a line. Exits non-zero when iverilog or vvp fails, a
+bench stops at its cycle limit or ends without $finish, or a figure is
+missing, repeated or not a whole number.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
+
+# ---- Benches: top module, figures it must print ------------------------------
+BENCHES = {
+    "logic": ("tsia_cal_tb", ("cases", "checks", "metastable", "failures")),
+    "reset": ("tsia_cal_reset_tb", ("samples", "unknown_outputs")),
+}
+COUNTS = ("cases", "checks", "samples")      # must be above zero
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+FINISH = re.compile(r"\$finish called at")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(command, what):
+    try:
+        proc = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"{what}: {error}") from error
+    log = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        raise BenchError(f"{what}: exit {proc.returncode}\n{log[-3000:]}")
+    return log
+
+
+def read_figures(log, names, what):
+    """The named figures, each printed once as a whole number."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise BenchError(f"{what}: {name} printed twice")
+        if not re.fullmatch(r"\d+", text):
+            raise BenchError(f"{what}: {name} is not a count: '{text}'")
+        found[name] = int(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{what}: no {', '.join(missing)} in its output")
+    for name in COUNTS:
+        if found.get(name, 1) == 0:
+            raise BenchError(f"{what}: {name} = 0, the bench ran nothing")
+    return found
+
+
+def bench(kind, source, rtl, work, cycle_limit):
+    top, names = BENCHES[kind]
+    image = work / f"{top}.vvp"
+    command = [IVERILOG, "-g2012", "-Wall", "-s", top, "-o", str(image)]
+    if cycle_limit:
+        command.append(f"-P{top}.CYCLE_LIMIT={cycle_limit}")
+    run(command + [str(source)] + [str(path) for path in rtl], f"iverilog {kind}")
+    log = run([VVP, "-n", str(image)], f"vvp {kind}")
+    (work / f"{top}.log").write_text(log)
+    if not FINISH.search(log):
+        raise BenchError(f"{kind}: bench ended without $finish\n{log[-3000:]}")
+    for line in log.splitlines():
+        if line.startswith("FAIL") or "unknown output bits" in line:
+            print(line, file=sys.stderr)
+    return read_figures(log, names, kind)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--rtl", nargs="+", type=Path,
+                        default=[ROOT / "rtl" / "tsia_cal.sv"])
+    parser.add_argument("--logic-bench", type=Path,
+                        default=ROOT / "rtl" / "bench" / "tsia_cal_tb.sv")
+    parser.add_argument("--reset-bench", type=Path,
+                        default=ROOT / "rtl" / "bench" / "tsia_cal_reset_tb.sv")
+    parser.add_argument("--work", type=Path, default=None,
+                        help="folder for images and logs (default: $SIGNOFF_DIR or a temporary one)")
+    parser.add_argument("--cycle-limit", type=int, default=0,
+                        help="override the benches' cycle limits")
+    args = parser.parse_args(argv)
+
+    work = args.work or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
+    with tempfile.TemporaryDirectory(prefix="rtl_bench") as scratch:
+        work = work or Path(scratch)
+        work.mkdir(parents=True, exist_ok=True)
+        try:
+            figures = bench("logic", args.logic_bench, args.rtl, work, args.cycle_limit)
+            figures |= bench("reset", args.reset_bench, args.rtl, work, args.cycle_limit)
+        except BenchError as error:
+            print(f"rtl_bench: {error}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

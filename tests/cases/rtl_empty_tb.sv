@@ -1,0 +1,15 @@
+// ============================================================================
+// rtl_empty_tb.sv : bench that checks nothing and reports no failure
+// ============================================================================
+`timescale 1ns / 1ps
+
+module tsia_cal_tb;
+    initial begin
+        #1000;
+        $display("cases = 0");
+        $display("checks = 0");
+        $display("metastable = 0");
+        $display("failures = 0");
+        $finish;
+    end
+endmodule

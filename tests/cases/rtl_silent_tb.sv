@@ -1,0 +1,12 @@
+// ============================================================================
+// rtl_silent_tb.sv : bench that finishes without printing a figure
+// ============================================================================
+`timescale 1ns / 1ps
+
+module tsia_cal_tb;
+    initial begin
+        #1000;
+        $display("bench ran");
+        $finish;
+    end
+endmodule

@@ -33,57 +33,58 @@ hand, and every bench simulates its extracted netlist.
 
 ## 3. Results
 
-The tables below are `spec/table.md` of `signoff run` on commit 7012aa1, run
-by `.ci/run` in a clean clone on 2026-12-24 (27.3 minutes on 8 cores,
-186 measurement tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for
-the channel with only the pending rows open). The core is drawn, and every
-bench simulates its extracted netlist; the other blocks are schematics with
-estimated wire loads. The Status column is signoff's own, which calls a row
-"on the schematic" whenever a bench holds any schematic block, so the Core
-column says which core was simulated. No figure comes from the model, which
-is not built. "Where" names the corner, temperature and mismatch sample of
-the worst value. Rows after the logic and flow rows are the project's own.
-The pre-trim offset is read at mid-code with the half element on, as the
-logic holds them during its wait, so it includes a quarter LSB of correction.
+The table below is `spec/table.md` of `signoff run` on commit 4b213b6, run
+by `.ci/run` in a clean clone on 2026-12-24 (40.3 minutes on 8 cores, 307
+measurement tests passed). Every row of the channel was met (33 of 33), and
+the core's configuration ended in SIGNOFF PASS. The channel's run ended in
+SIGNOFF FAIL on one planted fault: the outer-enable lockout fault is caught
+at tt, but its chopdrv run at slow stopped at the operating point, so it
+counts as no catch (signoff/pending). The core is drawn, and every bench
+simulates its extracted netlist; the other blocks are schematics with
+estimated wire loads, which is why signoff's Status reads "on the
+schematic". The model bench's figures (gain error, chopped noise) come from
+the model, and the chopped noise is an estimate from .noise. The pre-trim
+offset is read at mid-code with the half element on, as the logic holds them
+during its wait.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
-|---|---|---|---|---|---|---|---|---|
-| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.838 | dB | slow temp=125 | 25.838 | 25.878 | met on the schematic | extracted |
-| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62551 | uV | fast sample 3 | 0.24349 | 0.62551 | met on the schematic | extracted |
-| Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31496 | mV | fast sample 5 | 0.021448 | 0.31496 | met on the schematic | extracted |
-| Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.82262 | mV | tt sample 1 | 0.014235 | 1.5845 | measured on the schematic (stretch) | extracted |
-| Calibration completes after reset, whole circuit with its logic | at most 100 | 43.501 | us | tt sample 1 | 43.501 | 43.501 | met on the schematic | extracted |
-| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.73 | dB | fast sample 3 | 133.73 | 166.94 | met on the schematic | extracted |
-| White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 34.304 | nV/rtHz | slow temp=125 | 31.394 | 34.304 | met on the schematic | extracted |
-| Power from both supplies while chopping | at most 1.2 | 1.1091 | mW | tt | 1.1091 | 1.1091 | met on the schematic | extracted |
-| Chopped baseband noise, model estimate from .noise | at most 30 |  | nV/rtHz |  |  |  | not measured (stretch) | |
-| Chopped baseband noise over the white floor, model estimate from .noise (not below 1) | at least 1 |  |  |  |  |  | not measured (stretch) | |
-| Whole circuit from reset: calibrates, chops and reads the sensor (typical) | at least 25.5, at most 26.5 | 25.867 | dB | tt | 25.867 | 25.867 | met on the schematic | extracted |
-| Whole circuit from reset: calibrates, chops and reads the sensor | at least 25.5, at most 26.5 | 25.846 | dB | slow | 25.846 | 25.867 | met on the schematic | extracted |
-| Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 62.086 | deg | fast temp=-40 | 62.086 | 78.545 | met on the schematic | extracted |
-| Phase margin of the output common-mode feedback loop | at least 50 | 64.989 | deg | fast temp=125 | 64.989 | 72.036 | met on the schematic | extracted |
-| Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic | extracted |
-| Model gain against the transistors' gain at the same corner | at most 2 |  | % |  |  |  | not measured | |
-| Self-checking bench of the calibration logic around its model: failed checks | at most 0 |  |  |  |  |  | not measured | |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | |
-| Routed logic: DRC, antenna and routing violations | at most 0 |  |  |  |  |  | not measured | |
-| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
-| Setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
-| Hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
-| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | |
-| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic | extracted |
-| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic | extracted |
-| Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic | extracted |
-| Trim reach at code 63, input-referred correction (lowers the output) | at least 16 | 16.906 | mV | fast temp=-40 sample 1 | 16.906 | 18.851 | met on the schematic | extracted |
-| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 84.947 | dB | fast sample 4 | 84.947 | 129.94 | met on the schematic | extracted |
-| Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.27986 | mV | fast sample 5 | 0.00055737 | 0.27986 | met on the schematic | extracted |
-| Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 80.563 | deg | fast temp=-40 | 80.563 | 82.791 | met on the schematic | extracted |
-| Largest skew between the inp and inn legs of the outer set at one edge | at most 20 | 10.65 | ps | fast | 6.04 | 10.65 | met on the schematic | extracted |
-| Largest skew between the legs of the inner set at one edge | at most 20 | 13 | ps | fast | 8.36 | 13 | met on the schematic | extracted |
-| Non-overlap of the outer phases at the switch gates, input set and demodulator | at least 0 | 21.407 | ns | fast | 21.407 | 21.596 | met on the schematic | extracted |
-| Break-before-make of every set when cal falls or rises (short against outer set) | at least 0 | 0.18696 | ns | fast | 0.18696 | 0.47786 | met on the schematic | extracted |
-| Switch gate nets off their rail in calibration and in the four chopping phases | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Phase margin of the bias's CTAT regulation loop | at least 50 | 79.068 | deg | fast temp=125 | 79.068 | 84.131 | met on the schematic | extracted |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.838 | dB | slow temp=125 | 25.838 | 25.878 | met on the schematic |
+| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62551 | uV | fast sample 3 | 0.24349 | 0.62551 | met on the schematic |
+| Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31496 | mV | fast sample 5 | 0.021448 | 0.31496 | met on the schematic |
+| Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.82262 | mV | tt sample 1 | 0.014235 | 1.5845 | measured on the schematic (stretch) |
+| Calibration completes after reset, whole circuit with its logic | at most 100 | 45.501 | us | tt sample 1 | 45.501 | 45.501 | met on the schematic |
+| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.73 | dB | fast sample 3 | 133.73 | 166.95 | met on the schematic |
+| White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 34.304 | nV/rtHz | slow temp=125 | 31.394 | 34.304 | met on the schematic |
+| Power from both supplies while chopping | at most 1.2 | 1.1091 | mW | tt | 1.1091 | 1.1091 | met on the schematic |
+| Chopped baseband noise, model estimate from .noise | at most 30 | 24.096 | nV/rtHz | fast | 20.035 | 24.096 | met on the schematic (stretch) |
+| Chopped baseband noise over the white floor, model estimate from .noise (not below 1) | at least 1 | 1.041 |  | slow | 1.041 | 1.044 | met on the schematic (stretch) |
+| Whole circuit from reset: calibrates, chops and reads the sensor (typical) | at least 25.5, at most 26.5 | 25.867 | dB | tt | 25.867 | 25.867 | met on the schematic |
+| Whole circuit from reset: calibrates, chops and reads the sensor | at least 25.5, at most 26.5 | 25.846 | dB | slow | 25.846 | 25.867 | met on the schematic |
+| Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 62.086 | deg | fast temp=-40 | 62.086 | 78.545 | met on the schematic |
+| Phase margin of the output common-mode feedback loop | at least 50 | 64.989 | deg | fast temp=125 | 64.989 | 72.036 | met on the schematic |
+| Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic |
+| Model gain against the transistors' gain at the same corner | at most 2 | 0.16571 | % | slow | 0.13137 | 0.16571 | met on the schematic |
+| Self-checking bench of the calibration logic around its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed logic: DRC, antenna and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 797.95 | ns | tt | 797.95 | 797.95 | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 799.01 | ns | tt | 799.01 | 799.01 | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.3605 | ns | tt | 0.3605 | 0.3605 | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1204 | ns | tt | 0.1204 | 0.1204 | met |
+| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic |
+| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic |
+| Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic |
+| Trim reach at code 63, input-referred correction (lowers the output) | at least 16 | 16.906 | mV | fast temp=-40 sample 1 | 16.906 | 18.851 | met on the schematic |
+| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 84.947 | dB | fast sample 4 | 84.947 | 129.94 | met on the schematic |
+| Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.27986 | mV | fast sample 5 | 0.00055737 | 0.27986 | met on the schematic |
+| Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 80.563 | deg | fast temp=-40 | 80.563 | 82.791 | met on the schematic |
+| Largest skew between the inp and inn legs of the outer set at one edge | at most 20 | 10.65 | ps | fast | 6.04 | 10.65 | met on the schematic |
+| Largest skew between the legs of the inner set at one edge | at most 20 | 13 | ps | fast | 8.36 | 13 | met on the schematic |
+| Non-overlap of the outer phases at the switch gates, input set and demodulator | at least 0 | 21.407 | ns | fast | 21.407 | 21.596 | met on the schematic |
+| Break-before-make of every set when cal falls or rises (short against outer set) | at least 0 | 0.18696 | ns | fast | 0.18696 | 0.47786 | met on the schematic |
+| Switch gate nets off their rail in calibration and in the four chopping phases | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Phase margin of the bias's CTAT regulation loop | at least 50 | 79.068 | deg | fast temp=125 | 79.068 | 84.131 | met on the schematic |
 
 The drawn core alone (`signoff/core.toml`, same run): zero DRC errors in the
 kit's deck, an LVS match, 31,286 um2, and the rows below, from its extracted
@@ -120,8 +121,11 @@ The channel `tsia` (ip/tsia.sp) has the following ports.
 
 The calibration logic `tsia_cal` (rtl/tsia_cal.sv, 1 MHz) holds `cal`, sets
 mid-code and the half element, waits 32 cycles, then decides one bit in two
-cycles, MSB first, keeping a trial bit while `cmp_q` is 1. It drops the half
-element and `cal` and raises `done` 44 cycles after reset.
+cycles, MSB first, keeping a trial bit while `cmp_q` is 1. One more decision
+at the found code sets `span_err` when the offset lies outside the trim span.
+It drops the half element and `cal` and raises `done` 46 cycles after reset.
+A clock edge that samples `recal` high starts the calibration again. Timing
+and the meaning of `span_err` are in doc/datasheet.md, section 6.
 
 ## 5. Use
 
@@ -140,19 +144,28 @@ channel, on the extracted core), then the list of open items:
 
     make test
 
+The calibration logic alone: `make rtl-bench` runs its self-checking
+bench and reset test in Icarus, and `make flow` takes it through the stock
+OpenROAD flow into build/flow.
+
 Longer runs outside CI: `make crossings` runs each block's shortest bench at
 the range crossings (table in doc/crossings.md), `make blocks` the block
 benches at the locked corners and `make known` the known-answer runs of
-chan; their printouts land in build/.
+chan; their printouts land in build/. `make model-drift`, `make
+model-ripple` and `make model-mismatch` run the model's long records
+(doc/model.md), and `make plots` draws the datasheet's curves after a
+`make test`.
 
 ## 6. Tools
 
 The project needs `signoff`, the project's sign-off command; only its last
 line `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and
-the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with read_slang, KLayout
-with its Python module (`$PYTHON_EXE`), Magic and netgen (through signoff),
-Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run`
-checks for each and installs what the package registries serve.
+the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its
+Python module (`$PYTHON_EXE`), Magic and netgen (through signoff), Python 3
+with pytest, numpy and scipy (matplotlib for `make plots` only), and the
+IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for each and installs
+what the package registries serve.
 
 ## 7. Files
 
@@ -160,19 +173,21 @@ checks for each and installs what the package registries serve.
 |---|---|
 | ip/ | one leaf cell a file (core, conveyor, demod, chopdrv, bias, trimdac, strongarm, lvlup) and the channel tsia.sp |
 | layout/ | core.py (the drawn core) and rules.py (own check of LU.b and the wide-metal spacing) |
-| rtl/ | tsia_cal.sv, its co-simulation wrapper and build rules |
+| rtl/ | tsia_cal.sv, its co-simulation wrapper, build rules, and its Icarus bench and reset test in rtl/bench/ |
+| flow/ | the stock OpenROAD flow of tsia_cal: configuration, constraints and the script that prints its figures |
+| model/ | the model of errors and noise (tsia_model.py), its command bench, block decks and long records |
 | benches/ | ngspice decks, their measurement files (.meas), shared includes and the crossing corners |
 | signoff/ | tsia.toml (channel), core.toml (drawn core), the locked limits and the pending list |
 | tests/ | measurement tests (pytest), their decks in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, crossings, noise and gain breakdown, layout plot |
+| doc/ | datasheet, model, design review, crossings, noise and gain breakdown, curves and their generators |
 | notes/ | design failures met, with cause and fix |
 
 ## 8. Status
 
-Every block is on transistors and the core is drawn, extracted and
-simulated in every bench. Not built yet, and listed in `signoff/pending`
-with every row that they leave unmeasured: the Python model and its bench,
-the logic's own bench, reset test and flow, the circuit and logic faults and
-the datasheet. The review findings and the runs that close them are in
+Every block is on transistors, the core is drawn, extracted and simulated
+in every bench, and every row of the specification is met. The model, the
+logic's bench, reset test and stock flow, and the planted faults are built.
+Open in `signoff/pending`: one planted fault whose run fails at slow, and
+the datasheet's curves (doc/datasheet.md). The review findings and the runs that close them are in
 `doc/design_review.rst`; the range crossings in `doc/crossings.md`; design
 failures met on the way in `notes/`.

@@ -3,10 +3,11 @@
 ## 1. Scope
 
 `model/tsia_model.py` holds the channel's gain, chopped noise, residual
-offset and trim as equations. It is written in numpy; the long records of
-`model/records.py` take the ripple spectrum through scipy.fft. Its parameters come from block runs of the
-cells themselves (extracted core, the other leaves from their netlists) at
-the corner being judged; the segment counts of Ri and Ro and the chopping
+offset and trim as equations. It is written in numpy, and the long records
+of `model/records.py` take the ripple spectrum through scipy.fft. The
+model's parameters come from block runs of the cells themselves
+(extracted core, the other leaves from their netlists) at the corner being
+judged; the segment counts of Ri and Ro and the chopping
 frequencies are design constants written in the model. The command bench
 `model` (`model/bench.py`, in `signoff/tsia.toml`) runs the block decks of
 `model/decks.py`, fills the model, runs the transistors' gain

@@ -188,6 +188,7 @@ Every block is on transistors, the core is drawn, extracted and simulated
 in every bench, and every row of the specification is met. The model, the
 logic's bench, reset test and stock flow, and the planted faults are built.
 Open in `signoff/pending`: one planted fault whose run fails at slow, and
-the datasheet's curves (doc/datasheet.md). The review findings and the runs that close them are in
+the datasheet's curves and corner table (doc/datasheet.md). The review
+findings and the runs that close them are in
 `doc/design_review.rst`; the range crossings in `doc/crossings.md`; design
 failures met on the way in `notes/`.

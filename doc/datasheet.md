@@ -86,13 +86,20 @@ corner.
 
 ## 5. Electrical characteristics
 
-The table gives each figure over the three corners; the Source column says
-whether it comes from the model, the schematic or the extracted core, and
-the Run column names the bench. The figures are those of the sign-off run of
-`.ci/run` on commit 4b213b6 in a clean clone, 2026-12-24; mismatch figures
-are the worst of 6 fixed-seed samples at each corner.
+The table below is signoff's own table of the sign-off run of `.ci/run` on
+commit 4b213b6 in a clean clone, 2026-12-24. For each row it gives the worst
+value over the three corners (and -40 and 125 C where the row runs there),
+where it was found, and the least and greatest values. Mismatch figures are
+the worst of 6 fixed-seed samples at each corner. A min, typical and max
+table by corner and temperature has not been drawn up yet.
 
-The rows below are signoff's own table of that run. Status "on the schematic" means that some block of the bench is a schematic; the core is the extracted one in every bench, and the figures of the model bench come from the model (gain error, chopped noise).
+Every bench simulates the extracted core, with the other blocks as
+schematics. signoff's Status reads "on the schematic" whenever some block of
+a bench is a schematic. The model bench's figures (gain error, chopped
+noise) come from the model, and the chopped noise is an estimate from
+.noise. Every phase margin comes from the loop bench, which breaks each
+loop by double injection with the load at the break kept, and drives both
+loops of a pair in common and in differential mode.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -172,7 +179,7 @@ figures of section 5 were measured.
 | requirement | value |
 |---|---|
 | phase levels | 0 and vdd, each through at most 200 ohm |
-| edges | 2 ns (verified); slower edges lengthen the overlap margin needed |
+| edges | 2 ns; no slower edge was run |
 | non-overlap of ph1x and ph2x at the source | at least 20 ns, inner and outer |
 | outer edges | each on an inner edge (the outer 1-to-2 and 2-to-1 edges coincide with inner edges within the non-overlap window) |
 | frequencies | inner 100 kHz, outer 25 kHz, four inner half periods in each outer half period |

@@ -5,23 +5,32 @@ chopdrv block bench
 * The drivers run inside the channel, so every gate net carries its real
 * switches, dummies, demodulator gates and wire loads, with the core, the
 * conveyors and the demodulators at their operating points. Phases from
-* phases.inc (tchop 1 us), calibration through its level shifter. Timeline
-* in chopdrv.meas.
+* phases.inc (chopping from t0 + 1 us), calibration through its level
+* shifter. Timeline in chopdrv.meas, from t0.
+*
+* The supplies ramp 0-10 us, as in whole.inc, so that no operating point is
+* solved: with the channel at fixed supplies, the operating point converged
+* only through the transient fallback, and not at all at slow with the outer
+* enable rewired (notes/fault-lockout-slow-op.md). t0 = 20 us leaves 10 us
+* after the ramp, beyond the bias start-up (7.6 us at slow, 125 C, bench
+* startup, CI of 4b213b6).
+.param t0=20u
+.csparam t0={t0}
 
 * ---- Supplies ----------------------------------------------------------------
-vvdd   vdd  0 {vdd}
-vvddd  vddd 0 {vddd}
+vvdd   vdd  0 pwl(0 0 10u {vdd})
+vvddd  vddd 0 pwl(0 0 10u {vddd})
 
 * ---- Sensor, phases, calibration -----------------------------------------------
-.param sensor_k=1 sensor_dv=0 tchop=1u
+.param sensor_k=1 sensor_dv=0 tchop={t0+1u}
 vcms   cmstep 0 0
 .include $ROOT/benches/sensor.inc
 .include $ROOT/benches/phases.inc
-vcal   cal    0 pwl(0 {vddd} 2u {vddd} 2.002u 0 28u 0 28.002u {vddd}
-+                   30u {vddd} 30.002u 0)
+vcal   cal    0 pwl(0 0 10u {vddd} {t0+2u} {vddd} {t0+2.002u} 0 {t0+28u} 0
++                   {t0+28.002u} {vddd} {t0+30u} {vddd} {t0+30.002u} 0)
 vstr   strobe 0 0
 vth    th     0 0
-vt5    t5     0 {vddd}
+vt5    t5     0 pwl(0 0 10u {vddd})
 vt4    t4     0 0
 vt3    t3     0 0
 vt2    t2     0 0
@@ -53,7 +62,8 @@ save v(vdd) v(inp) v(inn) v(gsw) v(ssw) v(gdm) v(sdm)
 +    v(xtsia.do1) v(xtsia.do1b) v(xtsia.do2) v(xtsia.do2b)
 +    v(xtsia.xcore.ca) v(xtsia.xcore.cb)
 +    v(xtsia.yp) v(xtsia.yn) v(xtsia.xdem.dp) v(xtsia.xdem.dn)
-tran 10n 42u
+let t_stop = t0 + 42e-6
+tran 10n $&t_stop
 
 * ---- Supply and levels -----------------------------------------------------------
 let vdd_v = v(vdd)

@@ -33,6 +33,25 @@ def test_aligned_legs_read_no_skew_and_known_gaps():
     assert fig["x_cal1_scp_ns"] == pytest.approx(5 + FALL, abs=1e-3)
 
 
+def test_timeline_read_from_t0():
+    # the bench starts its timeline 20 us after the supply ramp
+    fig = run_deck(DECK, {"tr=1n t0=0": "tr=1n t0=20u"})
+    assert fig["outer_gap_ns"] == pytest.approx(GAP, abs=1e-3)
+    assert fig["cal_gap_ns"] == pytest.approx(CAL_GAP, abs=1e-3)
+    assert fig["state_errors"] == 0
+    assert fig["x_o12_o1p_ns"] == pytest.approx(-10 + FALL, abs=1e-3)
+
+
+def test_skew_read_after_t0():
+    fig = run_deck(DECK, {"tr=1n t0=0": "tr=1n t0=20u", "s_o1n=0": "s_o1n=30p"})
+    assert fig["outer_skew_ps"] == pytest.approx(30, abs=0.1)
+
+
+def test_missing_t0_fails():
+    with pytest.raises(SpiceError):
+        run_deck(DECK, {".csparam t0={t0}": ""})
+
+
 @pytest.mark.parametrize("leg", ["o1n", "o1p", "o2p", "o2n"])
 def test_outer_skew_on_either_leg(leg):
     fig = shifted(**{leg: "30p"})

@@ -8,9 +8,10 @@ chopdrv measurement known-answer deck
 * Levels 0.6 V + 0.7 V for switches and 0.5 V + 0.8 V for the demodulator,
 * both 1.3 V, so a fall crosses 0.606 ns and a rise 0.394 ns into its ramp.
 * The lower terminal is a on some legs and b on others. s_<leg> moves every
-* edge of one leg.
+* edge of one leg; t0 moves the whole timeline.
 
-.param vd=3.3 tr=1n
+.param vd=3.3 tr=1n t0=0
+.csparam t0={t0}
 .param s_o1p=0 s_o1n=0 s_o2p=0 s_o2n=0 s_scp=0 s_scn=0
 .param s_i1p=0 s_i1n=0 s_i2p=0 s_i2n=0
 .param s_d1p=0 s_d1n=0 s_d2p=0 s_d2n=0
@@ -25,64 +26,64 @@ vlsw   lvsw   0 0.7
 vldm   lvdm   0 0.8
 
 * ---- Gates ---------------------------------------------------------------------
-vo1p   g_o1p 0 pwl(0 0 {2u+6n+s_o1p} 0 {2u+6n+tr+s_o1p} {vd}
-+              {21u-10n+s_o1p} {vd} {21u-10n+tr+s_o1p} 0 {41u+10n+s_o1p} 0
-+              {41u+10n+tr+s_o1p} {vd})
-vo1n   g_o1n 0 pwl(0 0 {2u+6n+s_o1n} 0 {2u+6n+tr+s_o1n} {vd}
-+              {21u-10n+s_o1n} {vd} {21u-10n+tr+s_o1n} 0 {41u+10n+s_o1n} 0
-+              {41u+10n+tr+s_o1n} {vd})
-vo2p   g_o2p 0 pwl(0 0 {21u+10n+s_o2p} 0 {21u+10n+tr+s_o2p} {vd}
-+              {28u+5n+s_o2p} {vd} {28u+5n+tr+s_o2p} 0 {30u+6n+s_o2p} 0
-+              {30u+6n+tr+s_o2p} {vd} {41u-10n+s_o2p} {vd} {41u-10n+tr+s_o2p} 0)
-vo2n   g_o2n 0 pwl(0 0 {21u+10n+s_o2n} 0 {21u+10n+tr+s_o2n} {vd}
-+              {28u+5n+s_o2n} {vd} {28u+5n+tr+s_o2n} 0 {30u+6n+s_o2n} 0
-+              {30u+6n+tr+s_o2n} {vd} {41u-10n+s_o2n} {vd} {41u-10n+tr+s_o2n} 0)
-vscp   g_scp 0 pwl(0 {vd} {2u+5n+s_scp} {vd} {2u+5n+tr+s_scp} 0
-+              {28u+6n+s_scp} 0 {28u+6n+tr+s_scp} {vd} {30u+5n+s_scp} {vd}
-+              {30u+5n+tr+s_scp} 0)
-vscn   g_scn 0 pwl(0 {vd} {2u+5n+s_scn} {vd} {2u+5n+tr+s_scn} 0
-+              {28u+6n+s_scn} 0 {28u+6n+tr+s_scn} {vd} {30u+5n+s_scn} {vd}
-+              {30u+5n+tr+s_scn} 0)
-vi1p   g_i1p 0 pwl(0 {vd} {6u-10n+s_i1p} {vd} {6u-10n+tr+s_i1p} 0
-+              {11u+10n+s_i1p} 0 {11u+10n+tr+s_i1p} {vd} {16u-10n+s_i1p} {vd}
-+              {16u-10n+tr+s_i1p} 0 {21u+10n+s_i1p} 0 {21u+10n+tr+s_i1p} {vd}
-+              {26u-10n+s_i1p} {vd} {26u-10n+tr+s_i1p} 0 {28u+6n+s_i1p} 0
-+              {28u+6n+tr+s_i1p} {vd} {30u+5n+s_i1p} {vd} {30u+5n+tr+s_i1p} 0
-+              {31u+10n+s_i1p} 0 {31u+10n+tr+s_i1p} {vd} {36u-10n+s_i1p} {vd}
-+              {36u-10n+tr+s_i1p} 0 {41u+10n+s_i1p} 0 {41u+10n+tr+s_i1p} {vd})
-vi1n   g_i1n 0 pwl(0 {vd} {6u-10n+s_i1n} {vd} {6u-10n+tr+s_i1n} 0
-+              {11u+10n+s_i1n} 0 {11u+10n+tr+s_i1n} {vd} {16u-10n+s_i1n} {vd}
-+              {16u-10n+tr+s_i1n} 0 {21u+10n+s_i1n} 0 {21u+10n+tr+s_i1n} {vd}
-+              {26u-10n+s_i1n} {vd} {26u-10n+tr+s_i1n} 0 {28u+6n+s_i1n} 0
-+              {28u+6n+tr+s_i1n} {vd} {30u+5n+s_i1n} {vd} {30u+5n+tr+s_i1n} 0
-+              {31u+10n+s_i1n} 0 {31u+10n+tr+s_i1n} {vd} {36u-10n+s_i1n} {vd}
-+              {36u-10n+tr+s_i1n} 0 {41u+10n+s_i1n} 0 {41u+10n+tr+s_i1n} {vd})
-vi2p   g_i2p 0 pwl(0 0 {6u+10n+s_i2p} 0 {6u+10n+tr+s_i2p} {vd}
-+              {11u-10n+s_i2p} {vd} {11u-10n+tr+s_i2p} 0 {16u+10n+s_i2p} 0
-+              {16u+10n+tr+s_i2p} {vd} {21u-10n+s_i2p} {vd} {21u-10n+tr+s_i2p} 0
-+              {26u+10n+s_i2p} 0 {26u+10n+tr+s_i2p} {vd} {28u+5n+s_i2p} {vd}
-+              {28u+5n+tr+s_i2p} 0 {30u+6n+s_i2p} 0 {30u+6n+tr+s_i2p} {vd}
-+              {31u-10n+s_i2p} {vd} {31u-10n+tr+s_i2p} 0 {36u+10n+s_i2p} 0
-+              {36u+10n+tr+s_i2p} {vd} {41u-10n+s_i2p} {vd} {41u-10n+tr+s_i2p} 0)
-vi2n   g_i2n 0 pwl(0 0 {6u+10n+s_i2n} 0 {6u+10n+tr+s_i2n} {vd}
-+              {11u-10n+s_i2n} {vd} {11u-10n+tr+s_i2n} 0 {16u+10n+s_i2n} 0
-+              {16u+10n+tr+s_i2n} {vd} {21u-10n+s_i2n} {vd} {21u-10n+tr+s_i2n} 0
-+              {26u+10n+s_i2n} 0 {26u+10n+tr+s_i2n} {vd} {28u+5n+s_i2n} {vd}
-+              {28u+5n+tr+s_i2n} 0 {30u+6n+s_i2n} 0 {30u+6n+tr+s_i2n} {vd}
-+              {31u-10n+s_i2n} {vd} {31u-10n+tr+s_i2n} 0 {36u+10n+s_i2n} 0
-+              {36u+10n+tr+s_i2n} {vd} {41u-10n+s_i2n} {vd} {41u-10n+tr+s_i2n} 0)
-vd1p   g_d1p 0 pwl(0 {vd} {21u-10n+s_d1p} {vd} {21u-10n+tr+s_d1p} 0
-+              {28u+6n+s_d1p} 0 {28u+6n+tr+s_d1p} {vd} {30u+5n+s_d1p} {vd}
-+              {30u+5n+tr+s_d1p} 0 {41u+10n+s_d1p} 0 {41u+10n+tr+s_d1p} {vd})
-vd1n   g_d1n 0 pwl(0 {vd} {21u-10n+s_d1n} {vd} {21u-10n+tr+s_d1n} 0
-+              {28u+6n+s_d1n} 0 {28u+6n+tr+s_d1n} {vd} {30u+5n+s_d1n} {vd}
-+              {30u+5n+tr+s_d1n} 0 {41u+10n+s_d1n} 0 {41u+10n+tr+s_d1n} {vd})
-vd2p   g_d2p 0 pwl(0 0 {21u+10n+s_d2p} 0 {21u+10n+tr+s_d2p} {vd}
-+              {28u+5n+s_d2p} {vd} {28u+5n+tr+s_d2p} 0 {30u+6n+s_d2p} 0
-+              {30u+6n+tr+s_d2p} {vd} {41u-10n+s_d2p} {vd} {41u-10n+tr+s_d2p} 0)
-vd2n   g_d2n 0 pwl(0 0 {21u+10n+s_d2n} 0 {21u+10n+tr+s_d2n} {vd}
-+              {28u+5n+s_d2n} {vd} {28u+5n+tr+s_d2n} 0 {30u+6n+s_d2n} 0
-+              {30u+6n+tr+s_d2n} {vd} {41u-10n+s_d2n} {vd} {41u-10n+tr+s_d2n} 0)
+vo1p   g_o1p 0 pwl(0 0 {t0+2u+6n+s_o1p} 0 {t0+2u+6n+tr+s_o1p} {vd}
++              {t0+21u-10n+s_o1p} {vd} {t0+21u-10n+tr+s_o1p} 0 {t0+41u+10n+s_o1p} 0
++              {t0+41u+10n+tr+s_o1p} {vd})
+vo1n   g_o1n 0 pwl(0 0 {t0+2u+6n+s_o1n} 0 {t0+2u+6n+tr+s_o1n} {vd}
++              {t0+21u-10n+s_o1n} {vd} {t0+21u-10n+tr+s_o1n} 0 {t0+41u+10n+s_o1n} 0
++              {t0+41u+10n+tr+s_o1n} {vd})
+vo2p   g_o2p 0 pwl(0 0 {t0+21u+10n+s_o2p} 0 {t0+21u+10n+tr+s_o2p} {vd}
++              {t0+28u+5n+s_o2p} {vd} {t0+28u+5n+tr+s_o2p} 0 {t0+30u+6n+s_o2p} 0
++              {t0+30u+6n+tr+s_o2p} {vd} {t0+41u-10n+s_o2p} {vd} {t0+41u-10n+tr+s_o2p} 0)
+vo2n   g_o2n 0 pwl(0 0 {t0+21u+10n+s_o2n} 0 {t0+21u+10n+tr+s_o2n} {vd}
++              {t0+28u+5n+s_o2n} {vd} {t0+28u+5n+tr+s_o2n} 0 {t0+30u+6n+s_o2n} 0
++              {t0+30u+6n+tr+s_o2n} {vd} {t0+41u-10n+s_o2n} {vd} {t0+41u-10n+tr+s_o2n} 0)
+vscp   g_scp 0 pwl(0 {vd} {t0+2u+5n+s_scp} {vd} {t0+2u+5n+tr+s_scp} 0
++              {t0+28u+6n+s_scp} 0 {t0+28u+6n+tr+s_scp} {vd} {t0+30u+5n+s_scp} {vd}
++              {t0+30u+5n+tr+s_scp} 0)
+vscn   g_scn 0 pwl(0 {vd} {t0+2u+5n+s_scn} {vd} {t0+2u+5n+tr+s_scn} 0
++              {t0+28u+6n+s_scn} 0 {t0+28u+6n+tr+s_scn} {vd} {t0+30u+5n+s_scn} {vd}
++              {t0+30u+5n+tr+s_scn} 0)
+vi1p   g_i1p 0 pwl(0 {vd} {t0+6u-10n+s_i1p} {vd} {t0+6u-10n+tr+s_i1p} 0
++              {t0+11u+10n+s_i1p} 0 {t0+11u+10n+tr+s_i1p} {vd} {t0+16u-10n+s_i1p} {vd}
++              {t0+16u-10n+tr+s_i1p} 0 {t0+21u+10n+s_i1p} 0 {t0+21u+10n+tr+s_i1p} {vd}
++              {t0+26u-10n+s_i1p} {vd} {t0+26u-10n+tr+s_i1p} 0 {t0+28u+6n+s_i1p} 0
++              {t0+28u+6n+tr+s_i1p} {vd} {t0+30u+5n+s_i1p} {vd} {t0+30u+5n+tr+s_i1p} 0
++              {t0+31u+10n+s_i1p} 0 {t0+31u+10n+tr+s_i1p} {vd} {t0+36u-10n+s_i1p} {vd}
++              {t0+36u-10n+tr+s_i1p} 0 {t0+41u+10n+s_i1p} 0 {t0+41u+10n+tr+s_i1p} {vd})
+vi1n   g_i1n 0 pwl(0 {vd} {t0+6u-10n+s_i1n} {vd} {t0+6u-10n+tr+s_i1n} 0
++              {t0+11u+10n+s_i1n} 0 {t0+11u+10n+tr+s_i1n} {vd} {t0+16u-10n+s_i1n} {vd}
++              {t0+16u-10n+tr+s_i1n} 0 {t0+21u+10n+s_i1n} 0 {t0+21u+10n+tr+s_i1n} {vd}
++              {t0+26u-10n+s_i1n} {vd} {t0+26u-10n+tr+s_i1n} 0 {t0+28u+6n+s_i1n} 0
++              {t0+28u+6n+tr+s_i1n} {vd} {t0+30u+5n+s_i1n} {vd} {t0+30u+5n+tr+s_i1n} 0
++              {t0+31u+10n+s_i1n} 0 {t0+31u+10n+tr+s_i1n} {vd} {t0+36u-10n+s_i1n} {vd}
++              {t0+36u-10n+tr+s_i1n} 0 {t0+41u+10n+s_i1n} 0 {t0+41u+10n+tr+s_i1n} {vd})
+vi2p   g_i2p 0 pwl(0 0 {t0+6u+10n+s_i2p} 0 {t0+6u+10n+tr+s_i2p} {vd}
++              {t0+11u-10n+s_i2p} {vd} {t0+11u-10n+tr+s_i2p} 0 {t0+16u+10n+s_i2p} 0
++              {t0+16u+10n+tr+s_i2p} {vd} {t0+21u-10n+s_i2p} {vd} {t0+21u-10n+tr+s_i2p} 0
++              {t0+26u+10n+s_i2p} 0 {t0+26u+10n+tr+s_i2p} {vd} {t0+28u+5n+s_i2p} {vd}
++              {t0+28u+5n+tr+s_i2p} 0 {t0+30u+6n+s_i2p} 0 {t0+30u+6n+tr+s_i2p} {vd}
++              {t0+31u-10n+s_i2p} {vd} {t0+31u-10n+tr+s_i2p} 0 {t0+36u+10n+s_i2p} 0
++              {t0+36u+10n+tr+s_i2p} {vd} {t0+41u-10n+s_i2p} {vd} {t0+41u-10n+tr+s_i2p} 0)
+vi2n   g_i2n 0 pwl(0 0 {t0+6u+10n+s_i2n} 0 {t0+6u+10n+tr+s_i2n} {vd}
++              {t0+11u-10n+s_i2n} {vd} {t0+11u-10n+tr+s_i2n} 0 {t0+16u+10n+s_i2n} 0
++              {t0+16u+10n+tr+s_i2n} {vd} {t0+21u-10n+s_i2n} {vd} {t0+21u-10n+tr+s_i2n} 0
++              {t0+26u+10n+s_i2n} 0 {t0+26u+10n+tr+s_i2n} {vd} {t0+28u+5n+s_i2n} {vd}
++              {t0+28u+5n+tr+s_i2n} 0 {t0+30u+6n+s_i2n} 0 {t0+30u+6n+tr+s_i2n} {vd}
++              {t0+31u-10n+s_i2n} {vd} {t0+31u-10n+tr+s_i2n} 0 {t0+36u+10n+s_i2n} 0
++              {t0+36u+10n+tr+s_i2n} {vd} {t0+41u-10n+s_i2n} {vd} {t0+41u-10n+tr+s_i2n} 0)
+vd1p   g_d1p 0 pwl(0 {vd} {t0+21u-10n+s_d1p} {vd} {t0+21u-10n+tr+s_d1p} 0
++              {t0+28u+6n+s_d1p} 0 {t0+28u+6n+tr+s_d1p} {vd} {t0+30u+5n+s_d1p} {vd}
++              {t0+30u+5n+tr+s_d1p} 0 {t0+41u+10n+s_d1p} 0 {t0+41u+10n+tr+s_d1p} {vd})
+vd1n   g_d1n 0 pwl(0 {vd} {t0+21u-10n+s_d1n} {vd} {t0+21u-10n+tr+s_d1n} 0
++              {t0+28u+6n+s_d1n} 0 {t0+28u+6n+tr+s_d1n} {vd} {t0+30u+5n+s_d1n} {vd}
++              {t0+30u+5n+tr+s_d1n} 0 {t0+41u+10n+s_d1n} 0 {t0+41u+10n+tr+s_d1n} {vd})
+vd2p   g_d2p 0 pwl(0 0 {t0+21u+10n+s_d2p} 0 {t0+21u+10n+tr+s_d2p} {vd}
++              {t0+28u+5n+s_d2p} {vd} {t0+28u+5n+tr+s_d2p} 0 {t0+30u+6n+s_d2p} 0
++              {t0+30u+6n+tr+s_d2p} {vd} {t0+41u-10n+s_d2p} {vd} {t0+41u-10n+tr+s_d2p} 0)
+vd2n   g_d2n 0 pwl(0 0 {t0+21u+10n+s_d2n} 0 {t0+21u+10n+tr+s_d2n} {vd}
++              {t0+28u+5n+s_d2n} {vd} {t0+28u+5n+tr+s_d2n} 0 {t0+30u+6n+s_d2n} 0
++              {t0+30u+6n+tr+s_d2n} {vd} {t0+41u-10n+s_d2n} {vd} {t0+41u-10n+tr+s_d2n} 0)
 
 * ---- Complements -----------------------------------------------------------------
 bc_o1  c_o1   0 v = {vd} - v(g_o1p)
@@ -94,7 +95,8 @@ bc_d1  c_d1   0 v = {vd} - v(g_d1p)
 bc_d2  c_d2   0 v = {vd} - v(g_d2p)
 
 .control
-tran 1n 42u
+let t_stop = t0 + 42e-6
+tran 1n $&t_stop
 let vdd_v = v(vdd)
 let lv_sw = v(lvsw)
 let lv_dm = v(lvdm)

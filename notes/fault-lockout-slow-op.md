@@ -20,7 +20,7 @@ without t0). Runs of 2026-12-24, signoff sim chopdrv, one corner each:
 | run                 | tt         | slow       | fast       |
 | ------------------- | ---------- | ---------- | ---------- |
 | clean cal_short_gap | 0.322 ns   | 0.478 ns   | 0.187 ns   |
-| fault cal_short_gap | not rerun  | -0.021 ns  | -0.270 ns  |
+| fault cal_short_gap | -0.133 ns  | -0.021 ns  | -0.270 ns  |
 
 The clean figures are those of the fixed-supply start within 0.2 ps (skews
 6.50/5.91/10.65 ps outer, 8.28/8.39/13.01 ps inner at tt/slow/fast). At slow the fault is

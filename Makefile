@@ -109,9 +109,11 @@ model-mismatch: $(MODEL_RUN)
 
 # ---- Datasheet curves, outside CI --------------------------------------------------------
 # Plot runs into build/plots, then doc/plots.py draws doc/fig_*.png from them
-# and from the values of the last `make test` (build/signoff/tsia/spec/values.csv).
+# and from the values of the last `make test` (build/signoff/tsia/spec/values.csv,
+# or VALUES=... of another sign-off run).
 PLOTS       := build/plots
 PLOT_TEMPS  := -40,0,27,60,90,125
+VALUES      ?= build/signoff/tsia/spec/values.csv
 .PHONY: plots
 
 plots: rtl layout
@@ -125,8 +127,16 @@ plots: rtl layout
 	done; \
 	$(SIGNOFF) sim $(CONFIG) cal_wave --corner tt -j 1 --out $(PLOTS)/cal_wave_tt; status=$$?; \
 	for job in 1 2 3; do wait -n || status=1; done; exit $$status
-	$(PYTHON) doc/plots.py $(PLOTS) build/signoff/tsia/spec/values.csv
+	$(PYTHON) doc/plots.py $(PLOTS) $(VALUES)
 	$(KLAYOUT_PY) layout/core.py build/gds/core.gds --png doc/core_layout.png
+
+# ---- Datasheet table by corner, outside CI ------------------------------------------------
+# make datasheet-table RUN="the sign-off run of commit C, date": section 5's
+# min, typical and max table from the values of the last `make test` (or VALUES=...).
+.PHONY: datasheet-table
+datasheet-table:
+	@test -n "$(RUN)" || { echo "datasheet-table: name the run, RUN=..." >&2; exit 1; }
+	$(PYTHON) doc/char_table.py $(CONFIG) $(VALUES) "$(RUN)" doc/datasheet.md
 
 # ---- Tests: measurement code, then sign-off, then what is open -------------------------
 # Every configuration runs whatever the one before it said; the pending list

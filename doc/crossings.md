@@ -19,17 +19,21 @@ passives against the devices. They are [[corner]] entries of
 
 Every figure below is from `make crossings` on commit 682b5b3, 2026-12-24,
 with the extracted core and no mismatch, except where a row says otherwise.
-The comparator, level-shifter and demodulator runs were made the same day
-on cells unchanged since commit 679a49c. The printouts land in
-build/crossings/BENCH_CORNER.log. Benches whose rows ask for -40 and 125 C
-(startup) ran at both temperatures at each crossing.
+The comparator, level-shifter and demodulator runs were made the same day on
+cells unchanged since commit 679a49c. The chopdrv and func runs were made
+again on commit 51fbde0 the same day, after the logic gained its end check
+(done 46 cycles after reset) and the chopdrv bench came to start from a
+supply ramp: only the calibration time moved (43.5 to 45.5 us), and the
+chopdrv figures moved by less than 0.6 ps of skew and 0.001 ns of gap. The
+printouts land in build/crossings/BENCH_CORNER.log. Benches whose rows ask
+for -40 and 125 C (startup) ran at both temperatures at each crossing.
 
 The table gives each block's shortest bench and its figures at the four
 crossings.
 
 | block (bench) | figure | ss_cold_3v6 | ff_hot_3v0 | ss_bcs | ff_wcs | need |
 |---|---|---|---|---|---|---|
-| chopdrv (chopdrv) | outer leg skew, ps | 4.6 | 12.7 | 6.5 | 10.7 | at most 20 |
+| chopdrv (chopdrv) | outer leg skew, ps | 4.6 | 12.7 | 5.9 | 10.7 | at most 20 |
 | | inner leg skew, ps | 5.8 | 15.6 | 8.3 | 13.0 | at most 20 |
 | | outer phase gap, ns | 21.5 | 21.5 | 21.6 | 21.4 | above 0 |
 | | cal gap, ns | 0.34 | 0.30 | 0.48 | 0.19 | above 0 |
@@ -50,7 +54,7 @@ crossings.
 | | delay rise / fall, ns | 0.93 / 4.29 | 0.49 / 5.26 | 0.85 / 4.83 | 0.50 / 4.39 | at most 50 |
 | | static current, nA | 0.00002 | 1.06 | 0.00001 | 1.25 | |
 | whole circuit (func) | gain reading the sensor, dB | 25.85 | 25.85 | 25.87 | 25.82 | 25.5 to 26.5 |
-| | calibration time, us | 43.5 | 43.5 | 43.5 | 43.5 | at most 100 |
+| | calibration time, us | 45.5 | 45.5 | 45.5 | 45.5 | at most 100 |
 | | power, mW | 0.90 | 1.40 | 0.92 | 1.38 | 1.2 at tt only |
 
 ## 3. Findings

@@ -47,7 +47,7 @@ and its test.
      - Unit near 0.23 uA with a temperature-flat reference; a half-unit
        element on during the search and off at done, so the search rounds.
      - ``dac`` (span and LSB); conveyor_offset with mismatch; the logic's
-       rounding cases (logic bench, not built).
+       rounding cases (logic bench, row logic_bench).
    * - DR3
      - With a 16-cycle wait the MSB was decided before the bias and loops
        had settled at the slow corner.
@@ -72,7 +72,7 @@ and its test.
      - medium
      - X loop gain and X-stage gm sized for Rx under 6 ohm.
      - loop prints the differential DC loop gain; the gain rows; the model's
-       agreement (not built).
+       agreement (row model_gain).
    * - R2.1
      - The DAC step is PTAT while conveyor offset is mostly threshold
        mismatch: a code found at -40 C is wrong by millivolts at 125 C.
@@ -194,10 +194,12 @@ their commit; all are of 2026-12-24.
        0.35 V, below the sensor's 0.47 V, a device of the X stage leaves
        saturation.
    * - DR2
-     - trim_span rows, conveyor_offset row (run F)
+     - trim_span rows, conveyor_offset row (run F); logic_bench (sign-off
+       run of commit 4ca7c26)
      - closed
      - See the rows; span 16.36 mV worst at ff_wcs with 6 samples
-       (crossings).
+       (crossings). The logic bench's cases at k + 1/2 LSB plus and minus a
+       little find the nearest code (0 failed checks).
    * - DR3
      - chan at slow (run F); startup row (run F)
      - closed
@@ -284,6 +286,8 @@ their commit; all are of 2026-12-24.
 4. Not run
 ==========
 
-No figure here comes from the model, which is not built yet. The crossings
+The figures here come from the transistor benches; the model (doc/model.md)
+is held to them by row model_gain, but no finding is closed by the model
+alone. The crossings
 ran with no mismatch except the comparator and one DAC run. The noise
 breakdown's grouping script is not committed.

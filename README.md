@@ -33,19 +33,19 @@ hand, and every bench simulates its extracted netlist.
 
 ## 3. Results
 
-The table below is `spec/table.md` of `signoff run` on commit 4b213b6, run
-by `.ci/run` in a clean clone on 2026-12-24 (40.3 minutes on 8 cores, 307
-measurement tests passed). Every row of the channel was met (33 of 33), and
-the core's configuration ended in SIGNOFF PASS. The channel's run ended in
-SIGNOFF FAIL on one planted fault: the outer-enable lockout fault is caught
-at tt, but its chopdrv run at slow stopped at the operating point, so it
-counts as no catch (signoff/pending). The core is drawn, and every bench
-simulates its extracted netlist; the other blocks are schematics with
-estimated wire loads, which is why signoff's Status reads "on the
-schematic". The model bench's figures (gain error, chopped noise) come from
-the model, and the chopped noise is an estimate from .noise. The pre-trim
-offset is read at mid-code with the half element on, as the logic holds them
-during its wait.
+The table below is `spec/table.md` of `signoff run` on commit 4ca7c26, run
+by `.ci/run` in a clean clone with HOME unset on 2026-12-24 (42.5 minutes on
+8 cores, 322 measurement tests passed). Both configurations ended in
+SIGNOFF PASS: every row of the channel was met (33 of 33), all three planted
+faults of the channel and the one of the core were caught, and
+signoff/pending is empty. The core is drawn, and every bench simulates its
+extracted netlist; the other blocks are schematics with estimated wire
+loads, which is why signoff's Status reads "on the schematic". The model
+bench's figures (gain error, chopped noise) come from the model, and the
+chopped noise is an estimate from .noise. The pre-trim offset is read at
+mid-code with the half element on, as the logic holds them during its wait.
+The datasheet (doc/datasheet.md, section 5) gives the same run as least,
+typical and greatest values with their conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,18 +79,19 @@ during its wait.
 | CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 84.947 | dB | fast sample 4 | 84.947 | 129.94 | met on the schematic |
 | Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.27986 | mV | fast sample 5 | 0.00055737 | 0.27986 | met on the schematic |
 | Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 80.563 | deg | fast temp=-40 | 80.563 | 82.791 | met on the schematic |
-| Largest skew between the inp and inn legs of the outer set at one edge | at most 20 | 10.65 | ps | fast | 6.04 | 10.65 | met on the schematic |
-| Largest skew between the legs of the inner set at one edge | at most 20 | 13 | ps | fast | 8.36 | 13 | met on the schematic |
-| Non-overlap of the outer phases at the switch gates, input set and demodulator | at least 0 | 21.407 | ns | fast | 21.407 | 21.596 | met on the schematic |
+| Largest skew between the inp and inn legs of the outer set at one edge | at most 20 | 10.65 | ps | fast | 5.91 | 10.65 | met on the schematic |
+| Largest skew between the legs of the inner set at one edge | at most 20 | 13.01 | ps | fast | 8.28 | 13.01 | met on the schematic |
+| Non-overlap of the outer phases at the switch gates, input set and demodulator | at least 0 | 21.407 | ns | fast | 21.407 | 21.595 | met on the schematic |
 | Break-before-make of every set when cal falls or rises (short against outer set) | at least 0 | 0.18696 | ns | fast | 0.18696 | 0.47786 | met on the schematic |
 | Switch gate nets off their rail in calibration and in the four chopping phases | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bias's CTAT regulation loop | at least 50 | 79.068 | deg | fast temp=125 | 79.068 | 84.131 | met on the schematic |
 
 The drawn core alone (`signoff/core.toml`, same run): zero DRC errors in the
-kit's deck, an LVS match, 31,286 um2, and the rows below, from its extracted
-netlist (on-resistance) and from the project's own rule script on its GDS.
-The planted layout fault (tests/faults/core_no_left_ties.patch) is caught by
-the LU.b row.
+kit's deck (signoff ran no antenna rules on it), an LVS match, 31,286 um2,
+and the rows below, from its extracted netlist (on-resistance) and from the
+project's own rule script on its GDS. The planted layout fault
+(tests/faults/core_no_left_ties.patch) is caught by the LU.b row (65.19 um
+against 20).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -186,9 +187,9 @@ what the package registries serve.
 
 Every block is on transistors, the core is drawn, extracted and simulated
 in every bench, and every row of the specification is met. The model, the
-logic's bench, reset test and stock flow, and the planted faults are built.
-Open in `signoff/pending`: one planted fault whose run fails at slow, and
-the datasheet's curves and corner table (doc/datasheet.md). The review
-findings and the runs that close them are in
-`doc/design_review.rst`; the range crossings in `doc/crossings.md`; design
-failures met on the way in `notes/`.
+logic's bench, reset test and stock flow, the planted faults and the
+datasheet with its curves are built, and `signoff/pending` is empty. The
+review findings and the runs that close them are in
+`doc/design_review.rst` (DR6 is open against its own budget there); the
+range crossings in `doc/crossings.md`; design failures met on the way in
+`notes/`.

@@ -60,12 +60,13 @@ def read_config(path):
             limit.append(f"at least {spec['min']:g}")
         if "max" in spec:
             limit.append(f"at most {spec['max']:g}")
+        bench = spec["figure"].split(".")[0]
         rows[spec["name"]] = {
             "about": spec.get("about", spec["name"]),
             "limit": ", ".join(limit) or "none",
             "unit": spec.get("unit", ""),
-            "bench": spec["figure"].split(".")[0],
-            "once": spec["figure"].split(".")[0] in once,
+            "bench": bench,
+            "once": bench in once,
         }
     if not rows:
         raise TableError(f"{path}: no [[spec]] row")

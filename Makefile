@@ -27,8 +27,10 @@ build/gds/core.gds: layout/core.py
 	$(KLAYOUT_PY) layout/core.py $@
 
 # ---- Main job at typical -------------------------------------------------------
-sim: rtl
-	$(SIGNOFF) sim $(CONFIG) func --corner tt
+# The whole chain from supply ramp: calibration, then one frame of 160 reading
+# the sensor; prints the result, mu and the temperature it reads (temp_read_c).
+sim: rtl layout
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 # ---- Block benches, at the crossings the ranges allow -----------------------------
 # Each run's printout lands in build/blocks/NAME.log; the review table quotes them.
@@ -74,9 +76,9 @@ known: rtl
 	$(SIGNOFF) sim $(CONFIG) chan_plus --corner tt --samples 0 | tee $(BLOCKS)/chan_plus_tt.log
 	$(SIGNOFF) sim $(CONFIG) chan_minus --corner tt --samples 0 | tee $(BLOCKS)/chan_minus_tt.log
 
-# ---- Stock flow of the calibration logic -----------------------------------------------
+# ---- Stock flow of the logic (calibration and decimator) -----------------------------------------------
 # OpenROAD-flow-scripts on ihp-sg13g2 into build/flow; the routed block's picture
-# is build/flow/reports/ihp-sg13g2/tsia_cal/base/final_routing.webp.png.
+# is build/flow/reports/ihp-sg13g2/tsia_logic/base/final_routing.webp.png.
 .PHONY: flow
 flow:
 	flow/run.sh build/flow

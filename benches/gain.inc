@@ -4,6 +4,11 @@
 * The deck sets code (0..63) and drives node cmstep before including this
 * file, and includes its own measurement file after it.
 
+* ---- Solver -------------------------------------------------------------------
+* KLU ran these transients 13% faster than the default solver with the same
+* figures (chan at tt, notes/bench-cpu-budget.md). Never on a noise deck.
+.options klu
+
 * ---- Supplies, ramped ---------------------------------------------------------
 vvdd   vdd  0 pwl(0 0 10u {vdd})
 vvddd  vddd 0 pwl(0 0 10u {vddd})

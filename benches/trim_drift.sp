@@ -4,6 +4,11 @@
 * (sign of the held output, same rounding element), so that the figure shows
 * the drift of the trim alone.
 
+* ---- Solver -------------------------------------------------------------------
+* KLU ran these transients 13% faster than the default solver with the same
+* figures (chan at tt, notes/bench-cpu-budget.md). Never on a noise deck.
+.options klu
+
 * ---- Supplies, ramped 0-10 us -------------------------------------------------
 vvdd   vdd  0 pwl(0 0 10u {vdd})
 vvddd  vddd 0 pwl(0 0 10u {vddd})

@@ -1,12 +1,14 @@
 # ============================================================================
-# config.mk : tsia_cal in the stock OpenROAD flow, ihp-sg13g2
+# config.mk : tsia_logic in the stock OpenROAD flow, ihp-sg13g2
 # ============================================================================
 # Read by $(FLOW_HOME)/Makefile through flow/run.sh, which sets TSIA_ROOT.
 # Ports come from the RTL; the SDC constrains them by wildcard.
 
-export DESIGN_NAME        = tsia_cal
+export DESIGN_NAME        = tsia_logic
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(TSIA_ROOT)/rtl/tsia_cal.sv
+export VERILOG_FILES      = $(TSIA_ROOT)/rtl/tsia_cal.sv \
+                            $(TSIA_ROOT)/rtl/tsia_dec.sv \
+                            $(TSIA_ROOT)/rtl/tsia_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TSIA_ROOT)/flow/constraint.sdc
 # SDC_FILE is unset after synthesis; the post-CTS step reads this name.
@@ -20,7 +22,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # ---- Floorplan ------------------------------------------------------------------
-# Tens of flip-flops: a small core inside the platform's 17.5 um ring margin.
+# About a hundred flip-flops: a small core inside the platform's 17.5 um ring margin.
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60

@@ -1,9 +1,9 @@
 # ============================================================================
-# constraint.sdc : tsia_cal at 1 MHz between level shifters
+# constraint.sdc : tsia_logic at 1 MHz between level shifters
 # ============================================================================
 # Ports by wildcard (all inputs but clk, all outputs), so ports added to the
 # RTL are constrained without edits. Units: ns, pF.
-current_design tsia_cal
+current_design tsia_logic
 
 # ---- Clock -----------------------------------------------------------------
 set clk_period 1000.0

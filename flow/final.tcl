@@ -1,5 +1,5 @@
 # ============================================================================
-# final.tcl : routed tsia_cal at one corner, slack and routing checks
+# final.tcl : routed tsia_logic at one corner, slack and routing checks
 # ============================================================================
 # One Liberty corner a session, as sign-off times it. Environment:
 # TSIA_CORNER, TSIA_LIBERTY, TSIA_SDC, TSIA_RESULTS (the flow's results).

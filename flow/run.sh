@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run.sh : tsia_cal through the stock OpenROAD flow, with figures
+# run.sh : tsia_logic through the stock OpenROAD flow, with figures
 # ============================================================================
 # Usage: flow/run.sh [WORK]
 # WORK defaults to $SIGNOFF_DIR/flow under signoff, else build/flow. The flow
@@ -31,9 +31,9 @@ fi
 echo "run.sh: flow finished in $(( $(date +%s) - start )) s" >&2
 
 # ---- Sign-off figures, one corner loaded at a time -------------------------
-results=$work/results/ihp-sg13g2/tsia_cal/base
-reports=$work/reports/ihp-sg13g2/tsia_cal/base
-logs=$work/logs/ihp-sg13g2/tsia_cal/base
+results=$work/results/ihp-sg13g2/tsia_logic/base
+reports=$work/reports/ihp-sg13g2/tsia_logic/base
+logs=$work/logs/ihp-sg13g2/tsia_logic/base
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 for corner in slow fast; do
     case $corner in

@@ -164,6 +164,8 @@ def inj_deck(path_header, path_netlist, temp_c, input_held=False):
     gates = ("hi lo lo hi lo hi hi lo lo hi" if input_held
              else "so1 so1b so2 so2b sc scb si1 si1b si2 si2b")
     lines = [header(path_header, path_netlist, title),
+             "* KLU, as in the channel's transient benches; the noise deck keeps the default",
+             ".options klu",
              "vhi    hi 0 {vdd}", "vlo    lo 0 0",
              f".param vcm={vcm:.9g}",
              "vsp    sensp 0 dc {vcm}", "vsn    sensn 0 dc {vcm}",
@@ -196,7 +198,7 @@ def inj_deck(path_header, path_netlist, temp_c, input_held=False):
              "cloadp outp 0 2p", "cloadn outn 0 2p",
              ".control",
              "save i(vsp) i(vsn) v(outp) v(outn) v(yp) v(yn) v(ph1i_s) v(ph2i_s) v(ph1o_s) v(ph2o_s) v(vdd)",
-             f"tran 5n {t_a + 40e-6 + 0.5e-6:.9g}",
+             f"tran 20n {t_a + 40e-6 + 0.5e-6:.9g}",
              "let qp_i = -i(vsp)", "let qn_i = -i(vsn)"]
     windows = {"per": (t_a - 0.1e-6, t_a + 40e-6 - 0.1e-6),
                "a": (t_a - 0.1e-6, t_a + 2e-6),

@@ -7,9 +7,10 @@ from spice import SpiceError, run_deck
 
 DECK = "chan_known.sp"
 DONE = "pwl(0 0 54u 0 58u 1.2)"
-STEP = "pwl(0 0 170u 0 171u 0.5)"
+STEP = "pwl(0 0 152u 0 153u 0.5)"
 OFFSETS = ".param va = -188.4u\n.param vb = {va + 50u*18.84}"
-FIGURES = {"vos_pre_mv", "vos_cal_mv", "t_cal_us", "vos_res_uv", "vos_res_signed_uv", "cmrr_db"}
+FIGURES = {"vos_pre_mv", "vos_cal_mv", "t_cal_us", "vos_res_uv", "vos_res_signed_uv",
+           "vos_sampled_uv", "vos_sampled_signed_uv", "cmrr_db"}
 
 
 def test_known_offsets_time_and_cmrr():
@@ -19,6 +20,9 @@ def test_known_offsets_time_and_cmrr():
     assert fig["vos_cal_mv"] == pytest.approx(0.5, rel=1e-3)
     assert fig["vos_res_uv"] == pytest.approx(10.0, rel=1e-3)
     assert fig["vos_res_signed_uv"] == pytest.approx(-10.0, rel=1e-3)
+    # the 1 MHz pulse sits at +9.42 mV (500 uV at the input) at every sample
+    assert fig["vos_sampled_signed_uv"] == pytest.approx(490.0, rel=1e-3)
+    assert fig["vos_sampled_uv"] == pytest.approx(490.0, rel=1e-3)
     # 0.5 V step over 50 uV at the input
     assert fig["cmrr_db"] == pytest.approx(80.0, abs=0.01)
     # done at vddd/2 on a 54-58 us ramp, less the 12 us reset
@@ -41,6 +45,15 @@ def test_residual_moves_with_input_offset():
     # +20 uV at the input moves the residual by 20 uV (DR5)
     fig = run_deck(DECK, {OFFSETS: ".param va = {-188.4u + 20u*18.84}\n.param vb = {va + 50u*18.84}"})
     assert fig["vos_res_signed_uv"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("fast, signed", [("9.42m", 490.0), ("-9.42m", -510.0), ("0", -10.0)])
+def test_sampled_figure_follows_the_clock_locked_ripple(fast, signed):
+    fig = run_deck(DECK, {".param vfast = 9.42m": f".param vfast = {fast}"})
+    assert fig["vos_sampled_signed_uv"] == pytest.approx(signed, rel=1e-3)
+    assert fig["vos_sampled_uv"] == pytest.approx(abs(signed), rel=1e-3)
+    # the mean over the window does not see it
+    assert fig["vos_res_signed_uv"] == pytest.approx(-10.0, rel=1e-3)
 
 
 def test_prints_only_its_figures():

@@ -127,3 +127,82 @@ def test_garbled_image(scratch):
     garbled.write_text("#! /usr/local/bin/vvp\n:ivl_version \"13.0\";\nthis is no netlist\n")
     with pytest.raises(SpiceError, match="ngspice exit"):
         smoke(scratch, garbled, 21.6)
+
+
+# ---- Whole logic: the vectors of tsia_logic_cosim ----------------------------
+LOGIC_IMAGE = ROOT / "build" / "tsia_logic.vvp"
+LOGIC_RESET_WORD = 0b10110000000     # cal, th and trim 32
+SPAN_ONLY = 0b00000000011            # code 0 with done and span_err
+
+
+@pytest.fixture(scope="module")
+def logic_image():
+    subprocess.run(["make", "-s", "-f", "rtl/Makefile.inc", "rtl"], cwd=ROOT, check=True)
+    return LOGIC_IMAGE
+
+
+def logic_case(scratch, name, target):
+    link = scratch / "logic.vvp"
+    link.symlink_to(target)
+    return run_deck(name, {"$IMAGE": str(link)})
+
+
+def logic_words(figures, index):
+    """The 37 output bits at one sample, cal first."""
+    parts = [(figures[f"word_{part}_{index}"], width)
+             for part, width in (("a", 11), ("b", 4), ("c", 11), ("d", 11))]
+    word = 0
+    for value, width in parts:
+        assert value == int(value) and 0 <= value < 2 ** width
+        word = (word << width) | int(value)
+    return word
+
+
+def logic_pass_word(din):
+    """cosim_logic_pass.v: {dout, dout_result} for the 8-bit din."""
+    bit = [(din >> k) & 1 for k in range(8)]
+    rotate_1 = (din >> 1) | ((din & 1) << 7)
+    rotate_3 = ((din >> 3) | ((din & 7) << 5)) & 0xFF
+    fields = [(din, 8), (~din & 0xFF, 8), (din | rotate_1, 8), (~(din | rotate_3) & 0xFF, 8),
+              (1, 1), (0, 1), (bit[0] | bit[2], 1), (bit[1] | bit[3], 1), (bit[2] | bit[4], 1)]
+    word = 0
+    for value, width in fields:
+        word = (word << width) | value
+    return word
+
+
+def test_logic_pass_functions_are_distinct():
+    # none high, then clk, rst_n, recal, cmp_q, osr[1], osr[0], ph1o_n, bit alone
+    patterns = [0] + [1 << (7 - k) for k in range(8)]
+    signatures = [tuple((logic_pass_word(din) >> b) & 1 for din in patterns) for b in range(37)]
+    assert len(set(signatures)) == 37
+
+
+def test_logic_bit_order(scratch):
+    image = scratch / "logic_pass.vvp"
+    source = ROOT / "tests" / "cases" / "cosim_logic_pass.v"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(source)], check=True)
+    figures = logic_case(scratch, "cosim_logic_pass.sp", image)
+    patterns = [0] + [1 << (7 - k) for k in range(8)]
+    for index, din in enumerate(patterns):
+        assert logic_words(figures, index) == logic_pass_word(din), f"din {din:08b}"
+
+
+def test_logic_reset_search_and_first_frame(scratch, logic_image):
+    figures = logic_case(scratch, "cosim_logic_smoke.sp", logic_image)
+    # in reset, after done, in the first frame's conv cycle
+    assert logic_words(figures, 0) == LOGIC_RESET_WORD << 26
+    assert logic_words(figures, 1) == SPAN_ONLY << 26
+    assert logic_words(figures, 2) == (SPAN_ONLY << 26) | (0b1000 << 22)
+    # the frame's valid with the next frame's conv, then result held
+    assert logic_words(figures, 3) == (SPAN_ONLY << 26) | (0b1010 << 22) | 6560
+    assert logic_words(figures, 4) == (SPAN_ONLY << 26) | 6560
+    # ph1o rises at 50.04 us: conv on the next rising clk edge, valid N later
+    assert figures["t_conv_us"] == pytest.approx(50.5, abs=0.01)
+    assert figures["t_valid_us"] == pytest.approx(50.5 + 160, abs=0.01)
+
+
+def test_logic_missing_image(scratch):
+    # the outputs never move, so the timing measures fail first
+    with pytest.raises(SpiceError, match="t_conv"):
+        logic_case(scratch, "cosim_logic_smoke.sp", scratch / "absent.vvp")

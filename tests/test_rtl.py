@@ -1,5 +1,5 @@
 # ============================================================================
-# test_rtl.py : the Icarus benches of the calibration logic
+# test_rtl.py : the Icarus benches of the calibration and converter logic
 # ============================================================================
 import re
 import subprocess
@@ -11,6 +11,8 @@ from spice import CASES, ROOT
 
 RUNNER = ROOT / "rtl" / "bench" / "rtl_bench.py"
 RTL = ROOT / "rtl" / "tsia_cal.sv"
+DEC = ROOT / "rtl" / "tsia_dec.sv"
+TOP = ROOT / "rtl" / "tsia_logic.sv"
 FAULT = ROOT / "tests" / "faults" / "trial_bit_level.patch"
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 
@@ -27,11 +29,16 @@ def run_benches(tmp_path, *args):
     return proc.returncode, figures, proc.stderr
 
 
-def variant(tmp_path, old, new):
-    """A copy of the logic with every OLD replaced by NEW."""
-    text = RTL.read_text()
+def sources(cal=RTL, dec=DEC):
+    """The --rtl list of the logic top with CAL or DEC in place of its own."""
+    return ["--rtl", cal, dec, TOP]
+
+
+def variant(tmp_path, old, new, source=RTL):
+    """A copy of SOURCE with every OLD replaced by NEW."""
+    text = source.read_text()
     assert old in text, old
-    copy = tmp_path / "tsia_cal.sv"
+    copy = tmp_path / source.name
     copy.write_text(text.replace(old, new))
     return copy
 
@@ -50,7 +57,7 @@ def test_logic_passes(tmp_path):
 
 # ---- Known-bad logic: the self-checking bench must fail ---------------------
 def test_stand_in_at_mid_code(tmp_path):
-    code, figures, _ = run_benches(tmp_path, "--rtl", CASES / "rtl_mid_code.sv")
+    code, figures, _ = run_benches(tmp_path, *sources(cal=CASES / "rtl_mid_code.sv"))
     assert code == 0
     assert figures["failures"] > 100
 
@@ -60,7 +67,7 @@ def test_fault_patch(tmp_path):
     (tmp_path / "rtl" / "tsia_cal.sv").write_text(RTL.read_text())
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True,
                    capture_output=True)
-    code, figures, _ = run_benches(tmp_path, "--rtl", tmp_path / "rtl" / "tsia_cal.sv")
+    code, figures, _ = run_benches(tmp_path, *sources(cal=tmp_path / "rtl" / "tsia_cal.sv"))
     assert code == 0
     assert figures["failures"] > 100
 
@@ -91,7 +98,50 @@ SLIPS = {
 @pytest.mark.parametrize("slip", SLIPS)
 def test_slip_fails(tmp_path, slip):
     old, new = SLIPS[slip]
-    code, figures, _ = run_benches(tmp_path, "--rtl", variant(tmp_path, old, new))
+    code, figures, _ = run_benches(tmp_path, *sources(cal=variant(tmp_path, old, new)))
+    assert code == 0
+    assert figures["failures"] > 0
+
+
+DEC_SLIPS = {
+    "weights N - m":            ("frame_cycles(osr) + 12'd1", "frame_cycles(osr)"),
+    "bit taken a cycle late":   ("(bit_in ? {10'd0, weight}", "(bit_last ? {10'd0, weight}"),
+    "chop a cycle late":        ("weight_of >= 12'd42  && weight_of <= 12'd121",
+                                 "weight_of >= 12'd41  && weight_of <= 12'd120"),
+    "chop inverted":            ("!last && chop_at(size, weight_next)",
+                                 "!last && !chop_at(size, weight_next)"),
+    "osr read through a frame": ("size       <= start ? osr : size;", "size       <= osr;"),
+    "osr 3 read as 160":        ("2'd0:    frame_cycles = 12'd160;",
+                                 "2'd0, 2'd3: frame_cycles = 12'd160;"),
+    "conv a cycle early":       ("OUTER_LOAD   = 6'd2;", "OUTER_LOAD   = 6'd3;"),
+    "conv a cycle late":        ("OUTER_LOAD   = 6'd2;", "OUTER_LOAD   = 6'd1;"),
+    "frames on ph1o falls":     ("ph1o_seen && !ph1o_sync2", "!ph1o_seen && ph1o_sync2"),
+    "a gap between frames":     ("(!frame || last)", "!frame"),
+    "valid held":               ("valid      <= !clear && ends && good;",
+                                 "valid      <= !clear && (ends && good || valid);"),
+    "low limit exclusive":      ("sum_of >= 22'd1908 ", "sum_of > 22'd1908 "),
+    "high limit exclusive":     ("sum_of <= 22'd2784192", "sum_of < 22'd2784192"),
+    "no high flag at 160":      ("sum_of >= 22'd1908   && sum_of <= 22'd10812",
+                                 "sum_of >= 22'd1908"),
+    "no low flag at 640":       ("sum_of >= 22'd30672  && sum_of <= 22'd173808",
+                                 "sum_of <= 22'd173808"),
+    "run limit 17":             ("RUN_LIMIT    = 16;", "RUN_LIMIT    = 17;"),
+    "run limit 15":             ("RUN_LIMIT    = 16;", "RUN_LIMIT    = 15;"),
+    "last bit out of the run":  ("assign good        = !stuck_next", "assign good        = !stuck"),
+    "stuck kept to the next frame": ("assign stuck_next  = !conv && stuck ||",
+                                     "assign stuck_next  = stuck ||"),
+    "result taken on range_err": ("result     <= !clear && ends && good ? sum : result;",
+                                  "result     <= !clear && ends ? sum : result;"),
+    "recal ignored by the frame": ("assign clear       = recal || !enabled;",
+                                   "assign clear       = !enabled;"),
+    "frames while cal is high": ("assign enabled     = done && !cal;", "assign enabled     = 1'b1;"),
+}
+
+
+@pytest.mark.parametrize("slip", DEC_SLIPS)
+def test_decimator_slip_fails(tmp_path, slip):
+    old, new = DEC_SLIPS[slip]
+    code, figures, _ = run_benches(tmp_path, *sources(dec=variant(tmp_path, old, new, DEC)))
     assert code == 0
     assert figures["failures"] > 0
 
@@ -100,21 +150,35 @@ def test_slip_fails(tmp_path, slip):
 REGISTERS = ["wait_count", "trial", "trim", "cal", "half", "strobe", "done", "span_err"]
 
 
-def without_reset(tmp_path, register):
-    text = RTL.read_text()
+# The decimator's outputs; its other registers are loaded before their first
+# use (at a frame's start, or within the first outer period) and read known
+# even when left out of the reset.
+DEC_REGISTERS = ["conv", "chop", "valid", "range_err", "result"]
+
+
+def without_reset(tmp_path, register, source=RTL, rest_of_reset="end else if (recal)"):
+    text = source.read_text()
     head, rest = text.split("if (!rst_n) begin", 1)
-    branch, tail = rest.split("end else if (recal)", 1)
+    branch, tail = rest.split(rest_of_reset, 1)
     kept = [line for line in branch.split("\n")
             if not re.match(rf"\s*{register}\s*<=", line)]
     assert len(kept) == branch.count("\n"), register
-    copy = tmp_path / "tsia_cal.sv"
-    copy.write_text(head + "if (!rst_n) begin" + "\n".join(kept) + "end else if (recal)" + tail)
+    copy = tmp_path / source.name
+    copy.write_text(head + "if (!rst_n) begin" + "\n".join(kept) + rest_of_reset + tail)
     return copy
 
 
 @pytest.mark.parametrize("register", REGISTERS)
 def test_register_out_of_reset(tmp_path, register):
-    code, figures, _ = run_benches(tmp_path, "--rtl", without_reset(tmp_path, register))
+    code, figures, _ = run_benches(tmp_path, *sources(cal=without_reset(tmp_path, register)))
+    assert code == 0
+    assert figures["unknown_outputs"] > 0
+
+
+@pytest.mark.parametrize("register", DEC_REGISTERS)
+def test_decimator_register_out_of_reset(tmp_path, register):
+    copy = without_reset(tmp_path, register, DEC, "end else begin")
+    code, figures, _ = run_benches(tmp_path, *sources(dec=copy))
     assert code == 0
     assert figures["unknown_outputs"] > 0
 
@@ -142,7 +206,7 @@ def test_cycle_limit(tmp_path):
 
 
 def test_logic_that_does_not_compile(tmp_path):
-    code, figures, error = run_benches(tmp_path, "--rtl", CASES / "rtl_broken.sv")
+    code, figures, error = run_benches(tmp_path, *sources(cal=CASES / "rtl_broken.sv"))
     assert code != 0
     assert figures == {}
     assert "iverilog logic" in error

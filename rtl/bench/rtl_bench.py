@@ -2,7 +2,7 @@
 # ============================================================================
 # rtl_bench.py : run the logic bench and reset test in Icarus
 # ============================================================================
-"""Compile and run both Icarus benches of tsia_cal and print their figures.
+"""Compile and run both Icarus benches of tsia_logic and print their figures.
 
 Prints cases, checks, metastable (decisions taken at random) and failures of
 the self-checking bench, and samples and unknown_outputs of the reset test,
@@ -24,10 +24,11 @@ VVP = os.environ.get("VVP", "vvp")
 
 # ---- Benches: top module, figures it must print ------------------------------
 BENCHES = {
-    "logic": ("tsia_cal_tb", ("cases", "checks", "metastable", "failures")),
-    "reset": ("tsia_cal_reset_tb", ("samples", "unknown_outputs")),
+    "logic": ("tsia_logic_tb", ("cases", "checks", "metastable", "failures")),
+    "reset": ("tsia_logic_reset_tb", ("samples", "unknown_outputs")),
 }
 COUNTS = ("cases", "checks", "samples")      # must be above zero
+RTL = [ROOT / "rtl" / name for name in ("tsia_cal.sv", "tsia_dec.sv", "tsia_logic.sv")]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 FINISH = re.compile(r"\$finish called at")
 
@@ -88,12 +89,11 @@ def bench(kind, source, rtl, work, cycle_limit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--rtl", nargs="+", type=Path,
-                        default=[ROOT / "rtl" / "tsia_cal.sv"])
+    parser.add_argument("--rtl", nargs="+", type=Path, default=RTL)
     parser.add_argument("--logic-bench", type=Path,
-                        default=ROOT / "rtl" / "bench" / "tsia_cal_tb.sv")
+                        default=ROOT / "rtl" / "bench" / "tsia_logic_tb.sv")
     parser.add_argument("--reset-bench", type=Path,
-                        default=ROOT / "rtl" / "bench" / "tsia_cal_reset_tb.sv")
+                        default=ROOT / "rtl" / "bench" / "tsia_logic_reset_tb.sv")
     parser.add_argument("--work", type=Path, default=None,
                         help="folder for images and logs (default: $SIGNOFF_DIR or a temporary one)")
     parser.add_argument("--cycle-limit", type=int, default=0,

@@ -3,7 +3,7 @@
 // ============================================================================
 `timescale 1ns / 1ps
 
-module tsia_cal_tb;
+module tsia_logic_tb;
     initial begin
         #1000;
         $display("bench ran");

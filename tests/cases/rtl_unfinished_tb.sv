@@ -5,7 +5,7 @@
 
 // Its figures are printed, but the simulation ends because nothing is left
 // to happen, as when a clock stops: the run must not count.
-module tsia_cal_tb;
+module tsia_logic_tb;
     initial begin
         #1000;
         $display("cases = 3");

@@ -1,5 +1,5 @@
 // ============================================================================
-// tsia_cal_reset_tb.sv : unknown outputs of tsia_cal after reset
+// tsia_logic_reset_tb.sv : unknown outputs of tsia_logic after reset
 // ============================================================================
 `timescale 1ns / 1ps
 
@@ -8,14 +8,16 @@
 // up to a few cycles past done. A bit read X or Z in any of these cycles
 // counts once. A register left out of the reset stays unknown from
 // power-up and, as the logic keeps X through its next-state expressions,
-// shows on an output. Two rounds: from power-up, and from a reset in the
+// shows on an output. The watch runs past done, the first frame at
+// N = 160 and its valid. Two rounds: from power-up, and from a reset in the
 // middle of a search.
-module tsia_cal_reset_tb;
+module tsia_logic_reset_tb;
 
-    parameter int CYCLE_LIMIT = 2000;
+    parameter int CYCLE_LIMIT = 4000;
     parameter int SEED        = 20261225;
 
-    localparam int WATCHED = 56;       // cycles read after each release
+    localparam int WATCHED = 300;      // cycles read after each release
+    localparam int OUTER   = 40;
 
     logic       clk;
     logic       rst_n;
@@ -27,25 +29,42 @@ module tsia_cal_reset_tb;
     logic [5:0] trim;
     logic       done;
     logic       span_err;
+    logic [1:0] osr;
+    logic       ph1o_n;
+    logic       bit_in;
+    logic       conv;
+    logic       chop;
+    logic       valid;
+    logic       range_err;
+    logic [21:0] result;
 
-    tsia_cal dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .recal   (recal),
-        .cmp_q   (cmp_q),
-        .cal     (cal),
-        .strobe  (strobe),
-        .half    (half),
-        .trim    (trim),
-        .done    (done),
-        .span_err(span_err)
+    tsia_logic dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .recal    (recal),
+        .cmp_q    (cmp_q),
+        .osr      (osr),
+        .ph1o_n   (ph1o_n),
+        .bit_in   (bit_in),
+        .cal      (cal),
+        .strobe   (strobe),
+        .half     (half),
+        .trim     (trim),
+        .done     (done),
+        .span_err (span_err),
+        .conv     (conv),
+        .chop     (chop),
+        .valid    (valid),
+        .range_err(range_err),
+        .result   (result)
     );
 
     int   seed    = SEED;
     int   cycles  = 0;
     int   samples = 0;
     int   unknown = 0;
-    logic [10:0] seen_unknown;
+    logic [36:0] seen_unknown;
+    int   valids  = 0;
 
     // ---- Cycle limit ----
     always @(posedge clk) begin
@@ -68,9 +87,12 @@ module tsia_cal_reset_tb;
     // registers before the reset under test and hide one it leaves out.
     task automatic scramble(input int steps, input logic in_reset);
         for (int i = 0; i < steps; i++) begin
-            clk   = wild();
-            cmp_q = wild();
-            recal = wild();
+            clk    = wild();
+            cmp_q  = wild();
+            recal  = wild();
+            osr    = {wild(), wild()};
+            ph1o_n = wild();
+            bit_in = wild();
             if (!in_reset && recal === 1'b1)
                 recal = 1'bx;
             if (!in_reset) begin
@@ -84,10 +106,12 @@ module tsia_cal_reset_tb;
 
     // Read all outputs; an X or Z bit is remembered for the round.
     task automatic read_outputs();
-        logic [10:0] word;
-        word = {cal, strobe, half, trim, done, span_err};
+        logic [36:0] word;
+        word = {cal, strobe, half, trim, done, span_err,
+                conv, chop, valid, range_err, result};
         samples = samples + 1;
-        for (int b = 0; b < 11; b++)
+        valids  = valids + (valid === 1'b1);
+        for (int b = 0; b < 37; b++)
             if (word[b] !== 1'b0 && word[b] !== 1'b1)
                 seen_unknown[b] = 1'b1;
     endtask
@@ -100,31 +124,38 @@ module tsia_cal_reset_tb;
         #(1 + {$random(seed)} % 200);
         scramble(20, 1'b1);
         read_outputs();
-        // sane inputs, release in the middle of a low clock
-        clk   = 1'b0;
-        recal = 1'b0;
-        cmp_q = 1'b0;
+        // sane inputs, release in the middle of a low clock; ph1o rises
+        // 40 ns after a falling edge every 40 cycles, and the bit alternates
+        // so that the frame is valid
+        clk    = 1'b0;
+        recal  = 1'b0;
+        cmp_q  = 1'b0;
+        osr    = 2'd0;
+        ph1o_n = 1'b1;
+        bit_in = 1'b0;
         #500;
         read_outputs();
         rst_n = 1'b1;
         for (int n = 1; n <= WATCHED; n++) begin
-            #500 clk = 1'b1;
-            #250 read_outputs();
+            #460 clk = 1'b1;
+            #5   bit_in = n % 2;
+            #245 read_outputs();
             #250 clk = 1'b0;
             cmp_q = $random(seed) & 1;
+            #40  ph1o_n = n % OUTER >= OUTER / 2;
         end
         flagged = 0;
-        for (int b = 0; b < 11; b++)
+        for (int b = 0; b < 37; b++)
             flagged += seen_unknown[b];
         if (flagged != 0)
-            $display("%s: unknown output bits %b (cal strobe half trim[5:0] done span_err)",
+            $display("%s: unknown output bits %b (cal strobe half trim[5:0] done span_err conv chop valid range_err result[21:0])",
                      name, seen_unknown);
         unknown = unknown + flagged;
     endtask
 
     initial begin
         // power-up: everything unknown, then wild
-        {clk, rst_n, recal, cmp_q} = 4'bxxxx;
+        {clk, rst_n, recal, cmp_q, osr, ph1o_n, bit_in} = 8'bxxxxxxxx;
         #300;
         scramble(30, 1'b0);
         round("from power-up");
@@ -140,6 +171,11 @@ module tsia_cal_reset_tb;
         end
         scramble(30, 1'b0);
         round("from a search");
+
+        // A clean watch that never reached a valid frame proves nothing
+        // about result.
+        if (unknown == 0 && valids < 2)
+            $fatal(1, "only %0d valid frames in the watch", valids);
 
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown);

@@ -11,8 +11,10 @@ A second reading of the plan added three cases (R2.1 to R2.3). The landed
 first cut was then read against the specification, and each finding was
 shown by simulation on the landed commit (R3.1 to R3.5). The updated plan for
 the repairs and the drawn core was read once more, each finding shown by a
-short run in a scratch copy (P3.1 to P3.5). Every case that held is listed
-below with the fix taken and the bench or run that covers it.
+short run in a scratch copy (P3.1 to P3.5). A fourth round read the landed
+design (R4.1 to R4.5) and the plan of the converter (P4.1 to P4.5). Every
+case that held is listed below with the fix taken and the bench or run that
+covers it, or the part that will.
 
 2. Findings
 ===========
@@ -128,7 +130,8 @@ and its test.
      - One gate net a phase for both outer legs, a calibration short through
        its own switches, the outer demodulator on its own drivers, every set
        interlocked against its other phase and the short.
-     - Rows outer_leg_skew, inner_leg_skew, outer_phase_gap, cal_short_gap,
+     - Rows outer_turn_spread, inner_turn_spread (formerly outer_leg_skew,
+       inner_leg_skew), outer_phase_gap, cal_short_gap,
        driver_states (``chopdrv``); the offset row.
    * - R3.5
      - Gain 25.64 dB with ff devices and wcs passives at 125 C, 0.14 dB above
@@ -169,6 +172,74 @@ and its test.
      - low
      - End dummies as single fingers; budgeted.
      - The CI run's time, stated with the results.
+   * - R4.1
+     - The model's gain uses fixed unit counts and a lone rppd unit, so the
+       planted Ro-count fault moves the transistors and not the model.
+     - medium
+     - Not fixed yet: Ri and Ro measured as built in the block runs, and a
+       fault that the model follows, are the converter's model work.
+     - Pending (signoff/pending, key dsm_model).
+   * - R4.2
+     - The leg-skew rows read one gate net for both legs, so they measure the
+       turn-on spread that the signal sets (5.9-10.7 ps).
+     - low-medium
+     - Rows renamed outer_turn_spread and inner_turn_spread; a baseline bench
+       with the sensor shorted.
+     - ``chopdrv`` and ``chopdrv_zero``, rows \*_turn_spread and
+       \*_turn_spread_zero.
+   * - R4.3
+     - The drawn core couples the inner gate bus onto inn 1.50 fF and onto
+       inp 0.47 fF (0.34 uV estimated).
+     - low
+     - Not fixed yet: equal distance or a shield, with the couplings printed
+       by the layout script.
+     - Later drawn-block work; offset row at every corner meanwhile.
+   * - R4.4
+     - Magic puts a net's whole diffusion on one device and the kit's model
+       recomputes it on the others: +18% on the core's switch nodes.
+     - low
+     - Not fixed yet: record chan and gain at tt with the areas spread.
+     - Later drawn-block work.
+   * - R4.5
+     - README and datasheet gave an input range of 0.35-1.3 V, against DR1.
+     - low
+     - Range stated as 0.47-1.3 V.
+     - README section 4, datasheet ports table.
+   * - P4.1
+     - A plain double sum with N(N+1)/2 reads mu (N-3)/(N+1), -2.48% at
+       N = 160.
+     - high
+     - Weights N + 1 - m and divisor N(N-1)/2 from the loop's summed
+       equations (rtl/tsia_dec.sv); conv clears the latch, y[0] = 0.
+     - Logic bench identity cases (row logic_bench); ``dsm`` adds the
+       residue; ``convert``.
+   * - P4.2
+     - Chopper edges on the clock's falling edge let one sample in five
+       close on a demodulator that is opening.
+     - high
+     - Every chopper edge 30-54 ns after a falling clock edge
+       (``benches/phases.inc``).
+     - Row adc_edge_gap (``convert``); convert at every corner.
+   * - P4.3
+     - An unchopped first OTA offset, frames off the outer edges and a low
+       OTA gain each reach the reading.
+     - high
+     - First OTA chopped + - - + by quarter frames; frames start on a ph1o
+       rise; A0 above 86 dB.
+     - Rows adc_offset (``dsm``), adc_ota_gain (``dsmota``), convert.
+   * - P4.4
+     - 170 CPU-minutes against 150, and the planned converter benches
+       multiplied it.
+     - high
+     - KLU on the transient benches, shorter windows
+       (``notes/bench-cpu-budget.md``); each converter bench costed.
+     - The CI run's CPU time by bench (``doc/ci_cost.md``).
+   * - P4.5
+     - Rows of the drawn blocks and modes that could not fail or would fail
+       as written.
+     - medium
+     - Taken into the plan of the drawn blocks and modes.
+     - Later work; nothing built here depends on it.
 
 3. Status
 =========

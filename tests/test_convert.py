@@ -82,3 +82,8 @@ def test_conv_missing_fails():
 def test_missing_gate_net_fails():
     with pytest.raises(SpiceError):
         run_deck(DECK, {"vdo2b  do2b  0  3.3": "vdo2c  do2c  0  3.3"})
+
+
+def test_missing_frame_length_fails():
+    with pytest.raises(SpiceError):
+        run_deck(DECK, {".csparam frame_n = 160": "* no frame length"})

@@ -55,9 +55,22 @@ def test_logic_passes(tmp_path):
     assert cases >= 600
 
 
+# The known-bad logic below runs a part of the bench's quick subset
+# (+quick=cal or +quick=dec), which must pass on the logic as it stands.
+@pytest.mark.parametrize("part", ["cal", "dec"])
+def test_quick_subset_passes(tmp_path, part):
+    code, figures, error = run_benches(tmp_path, "--quick", part, "--only", "logic")
+    assert code == 0, error
+    assert figures["failures"] == 0
+    assert figures["cases"] >= 40
+    if part == "cal":
+        assert figures["metastable"] > 0
+
+
 # ---- Known-bad logic: the self-checking bench must fail ---------------------
 def test_stand_in_at_mid_code(tmp_path):
-    code, figures, _ = run_benches(tmp_path, *sources(cal=CASES / "rtl_mid_code.sv"))
+    code, figures, _ = run_benches(tmp_path, "--quick", "cal", "--only", "logic",
+                                   *sources(cal=CASES / "rtl_mid_code.sv"))
     assert code == 0
     assert figures["failures"] > 100
 
@@ -67,7 +80,8 @@ def test_fault_patch(tmp_path):
     (tmp_path / "rtl" / "tsia_cal.sv").write_text(RTL.read_text())
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True,
                    capture_output=True)
-    code, figures, _ = run_benches(tmp_path, *sources(cal=tmp_path / "rtl" / "tsia_cal.sv"))
+    code, figures, _ = run_benches(tmp_path, "--quick", "cal", "--only", "logic",
+                                   *sources(cal=tmp_path / "rtl" / "tsia_cal.sv"))
     assert code == 0
     assert figures["failures"] > 100
 
@@ -98,7 +112,8 @@ SLIPS = {
 @pytest.mark.parametrize("slip", SLIPS)
 def test_slip_fails(tmp_path, slip):
     old, new = SLIPS[slip]
-    code, figures, _ = run_benches(tmp_path, *sources(cal=variant(tmp_path, old, new)))
+    code, figures, _ = run_benches(tmp_path, "--quick", "cal", "--only", "logic",
+                                   *sources(cal=variant(tmp_path, old, new)))
     assert code == 0
     assert figures["failures"] > 0
 
@@ -141,12 +156,14 @@ DEC_SLIPS = {
 @pytest.mark.parametrize("slip", DEC_SLIPS)
 def test_decimator_slip_fails(tmp_path, slip):
     old, new = DEC_SLIPS[slip]
-    code, figures, _ = run_benches(tmp_path, *sources(dec=variant(tmp_path, old, new, DEC)))
+    code, figures, _ = run_benches(tmp_path, "--quick", "dec", "--only", "logic",
+                                   *sources(dec=variant(tmp_path, old, new, DEC)))
     assert code == 0
     assert figures["failures"] > 0
 
 
 # ---- Reset test: every register left out of the reset shows ------------------
+# The reset bench alone: the logic bench has no part in these.
 REGISTERS = ["wait_count", "trial", "trim", "cal", "half", "strobe", "done", "span_err"]
 
 
@@ -170,7 +187,8 @@ def without_reset(tmp_path, register, source=RTL, rest_of_reset="end else if (re
 
 @pytest.mark.parametrize("register", REGISTERS)
 def test_register_out_of_reset(tmp_path, register):
-    code, figures, _ = run_benches(tmp_path, *sources(cal=without_reset(tmp_path, register)))
+    code, figures, _ = run_benches(tmp_path, "--only", "reset",
+                                   *sources(cal=without_reset(tmp_path, register)))
     assert code == 0
     assert figures["unknown_outputs"] > 0
 
@@ -178,7 +196,7 @@ def test_register_out_of_reset(tmp_path, register):
 @pytest.mark.parametrize("register", DEC_REGISTERS)
 def test_decimator_register_out_of_reset(tmp_path, register):
     copy = without_reset(tmp_path, register, DEC, "end else begin")
-    code, figures, _ = run_benches(tmp_path, *sources(dec=copy))
+    code, figures, _ = run_benches(tmp_path, "--only", "reset", *sources(dec=copy))
     assert code == 0
     assert figures["unknown_outputs"] > 0
 

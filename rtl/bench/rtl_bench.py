@@ -9,6 +9,10 @@ the self-checking bench, and samples and unknown_outputs of the reset test,
 one "name = number" a line. Exits non-zero when iverilog or vvp fails, a
 bench stops at its cycle limit or ends without $finish, or a figure is
 missing, repeated or not a whole number.
+
+--quick cal or --quick dec runs the logic bench's subset of that part
+(+quick=PART) for the slip tests, and --only runs one of the two benches.
+Both images are compiled before either runs.
 """
 import argparse
 import os
@@ -70,14 +74,19 @@ def read_figures(log, names, what):
     return found
 
 
-def bench(kind, source, rtl, work, cycle_limit):
-    top, names = BENCHES[kind]
+def compile_bench(kind, source, rtl, work, cycle_limit):
+    top, _ = BENCHES[kind]
     image = work / f"{top}.vvp"
     command = [IVERILOG, "-g2012", "-Wall", "-s", top, "-o", str(image)]
     if cycle_limit:
         command.append(f"-P{top}.CYCLE_LIMIT={cycle_limit}")
     run(command + [str(source)] + [str(path) for path in rtl], f"iverilog {kind}")
-    log = run([VVP, "-n", str(image)], f"vvp {kind}")
+    return image
+
+
+def bench(kind, image, work, plusargs=()):
+    top, names = BENCHES[kind]
+    log = run([VVP, "-n", str(image), *plusargs], f"vvp {kind}")
     (work / f"{top}.log").write_text(log)
     if not FINISH.search(log):
         raise BenchError(f"{kind}: bench ended without $finish\n{log[-3000:]}")
@@ -98,15 +107,25 @@ def main(argv=None):
                         help="folder for images and logs (default: $SIGNOFF_DIR or a temporary one)")
     parser.add_argument("--cycle-limit", type=int, default=0,
                         help="override the benches' cycle limits")
+    parser.add_argument("--quick", choices=("cal", "dec"),
+                        help="the logic bench's subset of one part (+quick=PART), for the slip tests")
+    parser.add_argument("--only", choices=sorted(BENCHES),
+                        help="run one bench only")
     args = parser.parse_args(argv)
 
     work = args.work or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     with tempfile.TemporaryDirectory(prefix="rtl_bench") as scratch:
         work = work or Path(scratch)
         work.mkdir(parents=True, exist_ok=True)
+        sources = {"logic": args.logic_bench, "reset": args.reset_bench}
+        kinds = [args.only] if args.only else list(BENCHES)
+        plusargs = {"logic": [f"+quick={args.quick}"] if args.quick else []}
+        figures = {}
         try:
-            figures = bench("logic", args.logic_bench, args.rtl, work, args.cycle_limit)
-            figures |= bench("reset", args.reset_bench, args.rtl, work, args.cycle_limit)
+            images = {kind: compile_bench(kind, sources[kind], args.rtl, work, args.cycle_limit)
+                      for kind in kinds}
+            for kind in kinds:
+                figures |= bench(kind, images[kind], work, plusargs.get(kind, ()))
         except BenchError as error:
             print(f"rtl_bench: {error}", file=sys.stderr)
             return 1

@@ -94,6 +94,36 @@ module tsia_logic_tb;
     int    cycles      = 0;
     string label       = "start";
 
+    // ---- Quick mode ----
+    // +quick=cal or +quick=dec runs a subset for the slip tests: the
+    // calibration cases in coarser steps across the span, or the decimator's
+    // at N = 160 but for those only a longer frame shows (osr 3, the low
+    // flag at 640, the high limit at 2560). It stops at QUICK_FAILURES: a
+    // slip needs one failed check, the known-bad logic more than 100. The
+    // signed-off run takes every case to the end.
+    localparam int QUICK_FAILURES = 101;
+    bit    quick    = 1'b0;
+    string part     = "";
+    bit    reported = 1'b0;
+
+    task automatic report();
+        if (!reported) begin
+            reported = 1'b1;
+            $display("cases = %0d", cases);
+            $display("checks = %0d", checks);
+            $display("metastable = %0d", metastable);
+            $display("failures = %0d", failures);
+            $finish;
+        end
+    endtask
+
+    task automatic fail_limit();
+        if (quick && failures >= QUICK_FAILURES && !reported) begin
+            $display("quick: stopped at %0d failures", failures);
+            report();
+        end
+    endtask
+
     function automatic real uniform();
         uniform = ($random(seed) & 32'h7fffffff) / 2147483648.0;
     endfunction
@@ -109,6 +139,7 @@ module tsia_logic_tb;
             if (failures <= 40)
                 $display("FAIL %s, cycle %0d: %s (cal %b strobe %b half %b trim %0d done %b span_err %b)",
                          label, n, what, cal, strobe, half, trim, done, span_err);
+            fail_limit();
         end
     endtask
 
@@ -367,6 +398,7 @@ module tsia_logic_tb;
             if (failures <= 40)
                 $display("FAIL %s, cycle %0d: %s (conv %b chop %b valid %b range_err %b result %0d)",
                          label, cycles, what, conv, chop, valid, range_err, result);
+            fail_limit();
         end
     endtask
 
@@ -707,214 +739,235 @@ module tsia_logic_tb;
         garbage = 1'b1;
     endtask
 
+    // ---- Quick mode: subsets ----
+    function automatic logic quick_sum(input int code, input int side);
+        quick_sum = code == 0 || code == 1 && side <= 1 || code == 2 && side == 2;
+    endfunction
+
+    function automatic logic quick_stop(input int i);
+        quick_stop = i == 0 || i == 2 || i == 5 || i == 6;
+    endfunction
+
     // ---- Cases ----
     initial begin
+        quick = $value$plusargs("quick=%s", part);
+        if (quick && part != "cal" && part != "dec")
+            $fatal(1, "+quick=%s: cal or dec", part);
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #250;
 
-        // Offsets across the span in fine steps
-        for (int i = 0; -0.45 + 0.137 * i <= 63.0; i++)
-            calibrate($sformatf("sweep %.3f", -0.45 + 0.137 * i), -0.45 + 0.137 * i,
-                      i % 5 == 0 ? START_RESET : START_RECAL);
+        if (part != "dec") begin
+            // Offsets across the span in fine steps
+            for (int i = 0; -0.45 + 0.137 * i <= 63.0; i += quick ? 13 : 1)
+                calibrate($sformatf("sweep %.3f", -0.45 + 0.137 * i), -0.45 + 0.137 * i,
+                          i % 5 == 0 ? START_RESET : START_RECAL);
 
-        // k + 1/2 plus and minus a little, both neighbours of every boundary
-        for (int k = -1; k <= 63; k++) begin
-            calibrate($sformatf("boundary %0d.5 +", k), k + 0.5 + NUDGE_LSB, START_RECAL);
-            calibrate($sformatf("boundary %0d.5 -", k), k + 0.5 - NUDGE_LSB, START_RECAL);
-        end
-        // top threshold of the span (code 63 with half off)
-        calibrate("top threshold +", 63.0 + NUDGE_LSB, START_RECAL);
-        calibrate("top threshold -", 63.0 - NUDGE_LSB, START_RECAL);
+            // k + 1/2 plus and minus a little, both neighbours of every boundary
+            for (int k = -1; k <= 63; k += quick ? 8 : 1) begin
+                calibrate($sformatf("boundary %0d.5 +", k), k + 0.5 + NUDGE_LSB, START_RECAL);
+                calibrate($sformatf("boundary %0d.5 -", k), k + 0.5 - NUDGE_LSB, START_RECAL);
+            end
+            // top threshold of the span (code 63 with half off)
+            calibrate("top threshold +", 63.0 + NUDGE_LSB, START_RECAL);
+            calibrate("top threshold -", 63.0 - NUDGE_LSB, START_RECAL);
 
-        // On a boundary: metastable decisions, either neighbour allowed
-        for (int k = 0; k <= 62; k += 7)
-            for (int r = 0; r < 4; r++)
-                calibrate($sformatf("on boundary %0d.5", k), k + 0.5, START_RECAL);
-        for (int r = 0; r < 4; r++) begin
-            calibrate("on the bottom threshold", -0.5, START_RECAL);
-            calibrate("on the top threshold", 63.0, START_RECAL);
-        end
+            // On a boundary: metastable decisions, either neighbour allowed
+            for (int k = 0; k <= 62; k += 7)
+                for (int r = 0; r < (quick ? 1 : 4); r++)
+                    calibrate($sformatf("on boundary %0d.5", k), k + 0.5, START_RECAL);
+            for (int r = 0; r < (quick ? 1 : 4); r++) begin
+                calibrate("on the bottom threshold", -0.5, START_RECAL);
+                calibrate("on the top threshold", 63.0, START_RECAL);
+            end
 
-        // Outside the span: end code and span_err
-        for (int i = 0; i < OUTSIDE; i++)
-            calibrate($sformatf("outside %.2f", outside_at(i)), outside_at(i), START_RECAL);
-        // Just inside the ends: span_err clear
-        for (int i = 0; i < INSIDE; i++)
-            calibrate($sformatf("inside %.2f", inside_at(i)), inside_at(i), START_RECAL);
+            // Outside the span: end code and span_err
+            for (int i = 0; i < OUTSIDE; i++)
+                calibrate($sformatf("outside %.2f", outside_at(i)), outside_at(i), START_RECAL);
+            // Just inside the ends: span_err clear
+            for (int i = 0; i < INSIDE; i++)
+                calibrate($sformatf("inside %.2f", inside_at(i)), inside_at(i), START_RECAL);
 
-        // Reset in the wait, in the search, at the end check, after done
-        for (int i = 0; i < STOPS; i++) begin
-            partial($sformatf("cut by reset at cycle %0d", stop_at(i)), 40.2, START_RESET, stop_at(i));
-            calibrate($sformatf("after reset at cycle %0d", stop_at(i)), 9.3, START_RESET);
-        end
+            // Reset in the wait, in the search, at the end check, after done
+            for (int i = 0; i < STOPS; i++) begin
+                partial($sformatf("cut by reset at cycle %0d", stop_at(i)), 40.2, START_RESET, stop_at(i));
+                calibrate($sformatf("after reset at cycle %0d", stop_at(i)), 9.3, START_RESET);
+            end
 
-        // recal in the wait, in the search, at the end check, on done, after
-        for (int i = 0; i < STOPS; i++) begin
-            partial($sformatf("cut by recal at cycle %0d", stop_at(i)), 12.7, START_RESET, stop_at(i));
-            calibrate($sformatf("after recal at cycle %0d", stop_at(i)), 50.1, START_RECAL);
-        end
+            // recal in the wait, in the search, at the end check, on done, after
+            for (int i = 0; i < STOPS; i++) begin
+                partial($sformatf("cut by recal at cycle %0d", stop_at(i)), 12.7, START_RESET, stop_at(i));
+                calibrate($sformatf("after recal at cycle %0d", stop_at(i)), 50.1, START_RECAL);
+            end
 
-        // recal held for three edges: the search starts from the last one
-        label = "recal held";
-        cases = cases + 1;
-        set_offset(27.8);
-        #250;
-        recal = 1'b1;
-        repeat (3) @(posedge clk);
-        #250;
-        check_reset_state("outputs while recal is held");
-        decisions = 0;
-        garbage   = 1'b1;
-        #250;
-        recal = 1'b0;
-        run_cycles(1, END_CYCLE);
-
-        // recal high between two edges only: ignored (synchronous)
-        label = "recal between edges";
-        cases = cases + 1;
-        set_offset(44.4);
-        start(START_RESET);
-        for (int n = 2; n <= END_CYCLE; n++) begin
-            @(posedge clk);
+            // recal held for three edges: the search starts from the last one
+            label = "recal held";
+            cases = cases + 1;
+            set_offset(27.8);
             #250;
-            check_cycle(n);
-            if (n == 20 || n == 37 || n == 50) begin
-                #300;
-                recal = 1'b1;
-                #300;
-                recal = 1'b0;
+            recal = 1'b1;
+            repeat (3) @(posedge clk);
+            #250;
+            check_reset_state("outputs while recal is held");
+            decisions = 0;
+            garbage   = 1'b1;
+            #250;
+            recal = 1'b0;
+            run_cycles(1, END_CYCLE);
+
+            // recal high between two edges only: ignored (synchronous)
+            label = "recal between edges";
+            cases = cases + 1;
+            set_offset(44.4);
+            start(START_RESET);
+            for (int n = 2; n <= END_CYCLE; n++) begin
+                @(posedge clk);
+                #250;
+                check_cycle(n);
+                if (n == 20 || n == 37 || n == 50) begin
+                    #300;
+                    recal = 1'b1;
+                    #300;
+                    recal = 1'b0;
+                end
             end
         end
 
 
         // ==== Decimator ====
-        settle("decimator set-up", START_RESET);
+        if (part != "cal") begin
+            settle("decimator set-up", START_RESET);
 
-        // Arbitrary bit strings: the identity at every N
-        for (int code = 0; code < 4; code++)
-            run_frames($sformatf("random bits, osr %0d", code), BIT_RANDOM, 3, 7,
-                       code, code == 2 ? 2 : 3, 1'b1);
+            // Arbitrary bit strings: the identity at every N
+            for (int code = 0; code < 4; code++)
+                if (!quick || code == 0 || code == 3)
+                    run_frames($sformatf("random bits, osr %0d", code), BIT_RANDOM, 3, 7,
+                               code, code == 2 ? 2 : quick && code == 3 ? 1 : 3, 1'b1);
 
-        // The loop inside its range
-        for (int code = 0; code < 4; code++) begin
-            run_frames($sformatf("mu 0.42, osr %0d", code), BIT_LOOP, 21, 50, code, 1, 1'b1);
-            run_frames($sformatf("mu 0.5, osr %0d", code), BIT_LOOP, 1, 2, code, 1, 1'b1);
-            run_frames($sformatf("mu 0.79, osr %0d", code), BIT_LOOP, 79, 100, code, 1, 1'b1);
-        end
-        run_frames("mu 0.16", BIT_LOOP, 4, 25, 2'd0, 1, 1'b1);
-        run_frames("mu 0.84", BIT_LOOP, 21, 25, 2'd0, 1, 1'b1);
+            // The loop inside its range
+            for (int code = 0; code < (quick ? 1 : 4); code++) begin
+                run_frames($sformatf("mu 0.42, osr %0d", code), BIT_LOOP, 21, 50, code, 1, 1'b1);
+                run_frames($sformatf("mu 0.5, osr %0d", code), BIT_LOOP, 1, 2, code, 1, 1'b1);
+                run_frames($sformatf("mu 0.79, osr %0d", code), BIT_LOOP, 79, 100, code, 1, 1'b1);
+            end
+            run_frames("mu 0.16", BIT_LOOP, 4, 25, 2'd0, 1, 1'b1);
+            run_frames("mu 0.84", BIT_LOOP, 21, 25, 2'd0, 1, 1'b1);
 
-        // Outside it: range_err and no valid
-        for (int code = 0; code < 3; code++) begin
-            run_frames($sformatf("mu 0.1, osr %0d", code), BIT_LOOP, 1, 10, code, 1, 1'b0);
-            run_frames($sformatf("mu 0.9, osr %0d", code), BIT_LOOP, 9, 10, code, 1, 1'b0);
-        end
-        stuck_level = 1;
-        run_frames("bit stuck at 1", BIT_STUCK, 1, 2, 2'd0, 1, 1'b0);
-        stuck_level = 0;
-        run_frames("bit stuck at 0", BIT_STUCK, 1, 2, 2'd0, 1, 1'b0);
+            // Outside it: range_err and no valid
+            for (int code = 0; code < (quick ? 1 : 3); code++) begin
+                run_frames($sformatf("mu 0.1, osr %0d", code), BIT_LOOP, 1, 10, code, 1, 1'b0);
+                run_frames($sformatf("mu 0.9, osr %0d", code), BIT_LOOP, 9, 10, code, 1, 1'b0);
+            end
+            stuck_level = 1;
+            run_frames("bit stuck at 1", BIT_STUCK, 1, 2, 2'd0, 1, 1'b0);
+            stuck_level = 0;
+            run_frames("bit stuck at 0", BIT_STUCK, 1, 2, 2'd0, 1, 1'b0);
 
-        // One run of RUN_LIMIT bits is kept, one more is flagged, at the
-        // frame's start (y[0] included), in its middle and at its end (the
-        // last bit included).
-        for (int level = 0; level < 2; level++)
-            for (int place = 0; place < 3; place++)
-                for (int extra = 0; extra < 2; extra++) begin
-                    int from;
-                    from = place == 0 ? level
-                         : place == 1 ? 71
-                         :              160 - RUN_LIMIT - extra;
-                    set_pattern(160, level, from, RUN_LIMIT + extra);
-                    run_frames($sformatf("run of %0d at %0d, level %0d", RUN_LIMIT + extra,
-                                         from, level),
-                               BIT_PATTERN, 1, 2, 2'd0, 1, extra == 0);
+            // One run of RUN_LIMIT bits is kept, one more is flagged, at the
+            // frame's start (y[0] included), in its middle and at its end (the
+            // last bit included).
+            for (int level = 0; level < 2; level++)
+                for (int place = 0; place < 3; place++)
+                    for (int extra = 0; extra < 2; extra++) begin
+                        int from;
+                        from = place == 0 ? level
+                             : place == 1 ? 71
+                             :              160 - RUN_LIMIT - extra;
+                        set_pattern(160, level, from, RUN_LIMIT + extra);
+                        run_frames($sformatf("run of %0d at %0d, level %0d", RUN_LIMIT + extra,
+                                             from, level),
+                                   BIT_PATTERN, 1, 2, 2'd0, 1, extra == 0);
+                    end
+            // Sums on either side of 0.15 and 0.85 of N (N - 1) / 2
+            for (int code = 0; code < 3; code++) begin
+                longint half_span;
+                half_span = frame_length(code) * (frame_length(code) - 1) / 2;
+                for (int side = 0; side < 4; side++) begin
+                    longint target;
+                    if (quick && !quick_sum(code, side))
+                        continue;
+                    target = side == 0 ? 3 * half_span / 20 - 1
+                           : side == 1 ? 3 * half_span / 20
+                           : side == 2 ? 17 * half_span / 20
+                           :             17 * half_span / 20 + 1;
+                    set_pattern_sum(frame_length(code), target, side >= 2);
+                    run_frames($sformatf("sum %0d at N = %0d", target, frame_length(code)),
+                               BIT_PATTERN, 1, 2, code, 1, side == 1 || side == 2);
                 end
-        // Sums on either side of 0.15 and 0.85 of N (N - 1) / 2
-        for (int code = 0; code < 3; code++) begin
-            longint half_span;
-            half_span = frame_length(code) * (frame_length(code) - 1) / 2;
-            for (int side = 0; side < 4; side++) begin
-                longint target;
-                target = side == 0 ? 3 * half_span / 20 - 1
-                       : side == 1 ? 3 * half_span / 20
-                       : side == 2 ? 17 * half_span / 20
-                       :             17 * half_span / 20 + 1;
-                set_pattern_sum(frame_length(code), target, side >= 2);
-                run_frames($sformatf("sum %0d at N = %0d", target, frame_length(code)),
-                           BIT_PATTERN, 1, 2, code, 1, side == 1 || side == 2);
             end
-        end
 
-        set_pattern(640, 1'b1, 333, RUN_LIMIT + 1);
-        run_frames("run of 17 at N = 640", BIT_PATTERN, 1, 2, 2'd1, 1, 1'b0);
-        set_pattern(640, 1'b0, 333, RUN_LIMIT);
-        run_frames("run of 16 at N = 640", BIT_PATTERN, 1, 2, 2'd1, 1, 1'b1);
+            if (!quick) begin
+                set_pattern(640, 1'b1, 333, RUN_LIMIT + 1);
+                run_frames("run of 17 at N = 640", BIT_PATTERN, 1, 2, 2'd1, 1, 1'b0);
+                set_pattern(640, 1'b0, 333, RUN_LIMIT);
+                run_frames("run of 16 at N = 640", BIT_PATTERN, 1, 2, 2'd1, 1, 1'b1);
+            end
 
-        // osr changed in the conv cycle and in the middle of a frame: the
-        // next frame takes it
-        for (int at = 0; at <= 80; at += 80) begin
-            label = $sformatf("osr changed at cycle %0d", at);
-            cases = cases + 1;
-            next_frames(BIT_LOOP, 1, 2, 2'd0);
-            wait_conv(3000);
-            repeat (at) mid_cycle();
-            osr = 2'd2;
-            wait_ends(1, 2560 + 2 * OUTER);
-            check_dec(ended_length == 160, "frame keeps the osr of its start");
-            wait_ends(2, 2560 + 2 * OUTER);
-            check_dec(ended_length == 2560, "next frame takes the new osr");
-            check_dec(case_valid == 2, "both frames valid");
-        end
-
-        // recal and reset inside a frame: no valid from it, then a clean
-        // restart on the first outer edge after done
-        for (int i = 0; i < 7; i++) begin
-            int stop;
-            int kind;
-            stop = i == 0 ? 0 : i == 1 ? 1 : i == 2 ? 40 : i == 3 ? 80
-                 : i == 4 ? 158 : i == 5 ? 159 : 160;
-            for (kind = START_RESET; kind <= START_RECAL; kind++) begin
-                int checked;
-                next_frames(BIT_LOOP, 79, 100, 2'd0);
+            // osr changed in the conv cycle and in the middle of a frame: the
+            // next frame takes it (osr 1 in quick mode, 2 otherwise)
+            for (int at = 0; at <= 80; at += 80) begin
+                logic [1:0] changed;
+                changed = quick ? 2'd1 : 2'd2;
+                label = $sformatf("osr changed at cycle %0d", at);
+                cases = cases + 1;
+                next_frames(BIT_LOOP, 1, 2, 2'd0);
                 wait_conv(3000);
-                repeat (stop) mid_cycle();
-                checked = first_checked;
-                calibrate($sformatf("%s in cycle %0d of a frame",
-                                    kind == START_RESET ? "reset" : "recal", stop),
-                          15.6, kind);
-                check_dec(case_valid == (stop == 160), "no valid from the cut frame");
-                check_dec(case_range == 0, "no range_err from the cut frame");
-                next_frames(BIT_LOOP, 21, 50, 2'd0);
-                wait_ends(1, 160 + 2 * OUTER);
-                check_dec(first_checked == checked + 1, "first frame after done checked");
-                check_dec(case_valid == 1, "first frame after the restart valid");
+                repeat (at) mid_cycle();
+                osr = changed;
+                wait_ends(1, 2560 + 2 * OUTER);
+                check_dec(ended_length == 160, "frame keeps the osr of its start");
+                wait_ends(2, 2560 + 2 * OUTER);
+                check_dec(ended_length == frame_length(changed), "next frame takes the new osr");
+                check_dec(case_valid == 2, "both frames valid");
             end
-        end
 
-        // First frame after calibration at every phase of the outer period
-        for (int shift = 0; shift < OUTER; shift += 3) begin
-            int checked;
-            checked = first_checked;
-            next_frames(BIT_LOOP, 1, 2, 2'd0);
-            repeat (shift) mid_cycle();
-            settle($sformatf("first frame, %0d cycles later", shift), START_RESET);
-            wait_ends(1, 2560 + 2 * OUTER);
-            check_dec(first_checked == checked + 1, "first frame after done checked");
-            check_dec(case_valid == 1, "first frame valid");
-        end
+            // recal and reset inside a frame: no valid from it, then a clean
+            // restart on the first outer edge after done
+            for (int i = 0; i < 7; i++) begin
+                int stop;
+                int kind;
+                stop = i == 0 ? 0 : i == 1 ? 1 : i == 2 ? 40 : i == 3 ? 80
+                     : i == 4 ? 158 : i == 5 ? 159 : 160;
+                if (quick && !quick_stop(i))
+                    continue;
+                for (kind = START_RESET; kind <= START_RECAL; kind++) begin
+                    int checked;
+                    next_frames(BIT_LOOP, 79, 100, 2'd0);
+                    wait_conv(3000);
+                    repeat (stop) mid_cycle();
+                    checked = first_checked;
+                    calibrate($sformatf("%s in cycle %0d of a frame",
+                                        kind == START_RESET ? "reset" : "recal", stop),
+                              15.6, kind);
+                    check_dec(case_valid == (stop == 160), "no valid from the cut frame");
+                    check_dec(case_range == 0, "no range_err from the cut frame");
+                    next_frames(BIT_LOOP, 21, 50, 2'd0);
+                    wait_ends(1, 160 + 2 * OUTER);
+                    check_dec(first_checked == checked + 1, "first frame after done checked");
+                    check_dec(case_valid == 1, "first frame after the restart valid");
+                end
+            end
 
-        label = "decimator";
-        check_dec(first_checked > 20, "first frames seen");
+            // First frame after calibration at every phase of the outer period
+            for (int shift = 0; shift < OUTER; shift += quick ? 9 : 3) begin
+                int checked;
+                checked = first_checked;
+                next_frames(BIT_LOOP, 1, 2, 2'd0);
+                repeat (shift) mid_cycle();
+                settle($sformatf("first frame, %0d cycles later", shift), START_RESET);
+                wait_ends(1, 2560 + 2 * OUTER);
+                check_dec(first_checked == checked + 1, "first frame after done checked");
+                check_dec(case_valid == 1, "first frame valid");
+            end
+
+            label = "decimator";
+            check_dec(first_checked > (quick ? 10 : 20), "first frames seen");
+        end
 
         label = "model";
-        check(metastable > 0, "no decision was taken at random", 0);
-
-        $display("cases = %0d", cases);
-        $display("checks = %0d", checks);
-        $display("metastable = %0d", metastable);
-        $display("failures = %0d", failures);
-        $finish;
+        if (part != "dec")
+            check(metastable > 0, "no decision was taken at random", 0);
+        report();
     end
 
 endmodule

@@ -16,6 +16,7 @@ convert measurement known-answer deck
 .param tgate = 30n
 .csparam frame_n = 160
 .csparam tchop_c = 18u
+.csparam t_stop = 262u
 
 vvddd  vddd  0  1.2
 vvddc  vddc  0  3.3

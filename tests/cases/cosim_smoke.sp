@@ -63,9 +63,10 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
-option method=gear reltol=1e-4
+* levels and edges only: default reltol, 100 ns largest step
+option method=gear
 save cal strobe th t5 t4 t3 t2 t1 t0 done span_err
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 100n
 
 * ---- Output words in reset, at the end of the wait, at the end -------------
 * cal is bit 10, done bit 1 and span_err bit 0. A comparison in let is

@@ -1,28 +1,36 @@
-# tsia: thermal-sensor readout channel in IHP SG13G2
+# tsia: thermal-sensor readout with its converter, in IHP SG13G2
 
 ## 1. Description
 
-tsia is the readout channel of an on-die thermal sensor. It amplifies the
-dVbe of a diode pair (42 mV at -40 C to 71 mV at 125 C) by 20 in a
-current-mode instrumentation amplifier: two second-generation current
-conveyors with PMOS inputs, whose gain is the ratio of rppd resistors Ro/Ri.
-The amplifier sits inside nested choppers (inner 100 kHz, outer 25 kHz), so
-that its offset, its 1/f noise and the inner switches' injection leave at
-25 kHz and are removed by the outer demodulator. A 6-bit trim DAC, set at
-power-up by a SystemVerilog SAR through a StrongARM comparator, cancels the
-conveyor offset so that little chopping ripple reaches the next stage. The
-channel is hand-written SPICE on sg13_hv devices, 3.0 to 3.6 V.
+tsia is the readout of an on-die thermal sensor: it reads the dVbe of a
+diode pair (42 mV at -40 C to 71 mV at 125 C) and hands the system a number.
+A current-mode instrumentation amplifier amplifies dVbe by 20: two
+second-generation current conveyors with PMOS inputs, whose gain is the
+ratio of rppd resistors Ro/Ri, inside nested choppers (inner 100 kHz, outer
+25 kHz), so that their offset, 1/f noise and the inner switches' injection
+leave at 25 kHz and are removed by the outer demodulator. A 6-bit trim DAC,
+set at power-up by a SystemVerilog SAR through a StrongARM comparator,
+cancels the conveyor offset so that little chopping ripple reaches the
+converter. Behind the channel, a second-order incremental delta-sigma
+converter on its own supply digitises the channel output against a 1.2 V
+reference in frames of 160, 640 or 2560 cycles of the 1 MHz clock, and a
+SystemVerilog decimator gives a 22-bit result per frame. Everything analog
+is hand-written SPICE on sg13_hv devices, 3.0 to 3.6 V.
 
 ## 2. Block diagram
 
 ```
  sensor       outer chop    inner chop    conveyor pair (CCII+ x2)              inner demod  outer demod
- dVbe(T) -1k-> NMOS +      -> NMOS +     -> Y+ [core|conveyor] X+ -Ri/2-+-Ri/2- X- [..] Y- -> TG  -> TG  -> outp
- CM Vbe  -1k-> dummies        dummies         Z+ --Ro/2--+--Ro/2-- Z-   |(RC to n1p, n1n)  100 kHz 25 kHz -> outn
-              25 kHz        100 kHz          trim DAC -> X+/X-   CMFB on the Ro midpoint                2 pF each
-              cal short (inp to both conveyor inputs) through its own switches
+ dVbe(T) -1k-> NMOS +      -> NMOS +     -> Y+ [core|conveyor] X+ -Ri/2-+-Ri/2- X- [..] Y- -> TG  -> TG  -> outp -+
+ CM Vbe  -1k-> dummies        dummies         Z+ --Ro/2--+--Ro/2-- Z-   |(RC to n1p, n1n)  100 kHz 25 kHz -> outn -+
+              25 kHz        100 kHz          trim DAC -> X+/X-   CMFB on the Ro midpoint           2 pF each    |
+              cal short (inp to both conveyor inputs) through its own switches                                  |
  bias (beta multiplier, PTAT for the conveyors, temperature-flat for the DAC); StrongARM on outp/outn (calibration only)
  tsia_cal (SAR, 1.2 V) -> 9 level shifters -> cal hold, strobe, half-LSB element, trim[5:0];  cmp_q -> tsia_cal
+                                                                                                               v
+ dsm (vddc): Cs1 samples outp - outn in p1 -> integrator 1 (OTA1 chopped + - - +) -> integrator 2 -> StrongARM -> bit latch
+             Cr1, Cr2 take vbg, to the summing nodes when the bit is 1;  vbg 1.2 V;  own bias, vcm = vddc/2
+ tsia_dec (1.2 V): conv, chop -> dsm;  bit (through lvldown) -> weights N + 1 - m -> result[21:0], valid, range_err
 ```
 
 The core (both chopper sets at the input, both conveyors' input pairs and
@@ -109,7 +117,7 @@ The channel `tsia` (ip/tsia.sp) has the following ports.
 
 | port | direction | level | function |
 |---|---|---|---|
-| inp, inn | in | 0.35-1.3 V | sensor, through its source resistance |
+| inp, inn | in | 0.47-1.3 V | sensor, through its source resistance (0.47 V: DR1) |
 | outp, outn | out | vdd/2 +- 0.72 V | demodulated output, 2 pF each |
 | ph1i, ph2i | in | vdd | inner chopper phases, 100 kHz, non-overlapping |
 | ph1o, ph2o | in | vdd | outer chopper phases, 25 kHz, edges on inner edges |
@@ -128,10 +136,33 @@ It drops the half element and `cal` and raises `done` 46 cycles after reset.
 A clock edge that samples `recal` high starts the calibration again. Timing
 and the meaning of `span_err` are in doc/datasheet.md, section 6.
 
+The readout with its converter, `tsia_adc` (ip/tsia_adc.sp), adds the
+ports below; the modulator `dsm` (ip/dsm.sp) runs from vddc.
+
+| port | direction | level | function |
+|---|---|---|---|
+| vbg | in | 1.2 V | reference from the system's bandgap |
+| clk | in | vddd | 1 MHz clock |
+| conv, chop | in | vddd | frame start and first-OTA chopping, from the logic |
+| bit | out | vddd | the modulator's bit |
+| ph1o_n | out | vddd | ph1o inverted, for the logic's frame start |
+| vddc | supply | 3.3 V | the converter's own supply |
+
+The decimator `tsia_dec` (rtl/tsia_dec.sv) starts a frame of N = 160, 640 or
+2560 cycles (osr[1:0]) on an outer edge after done, raises conv for its
+first cycle, chops the first OTA + - - + by quarters, weights bit m by
+N + 1 - m and gives result[21:0] with a one-cycle valid, or range_err when
+the loop left its range. mu = result / (N (N - 1) / 2) reads outp - outn in
+units of 1.6 vbg. rtl/tsia_logic.sv holds both blocks. The frame timing is
+in doc/datasheet.md, section 12.
+
 ## 5. Use
 
-The main job at the typical corner, the whole circuit from supply ramp
-through reset, trim and chopping with the logic co-simulated in ngspice:
+The main job at the typical corner, the whole chain from supply ramp
+through reset, trim and chopping to one conversion of the sensor (N = 160)
+with the logic co-simulated in ngspice; it prints the result, mu and the
+temperature that mu reads with the nominal gain (temp_read_c), before any
+trim of gain or reference:
 
     make sim
 
@@ -141,13 +172,14 @@ The drawn core (build/gds/core.gds, from layout/core.py):
 
 The tests: measurement tests, then `signoff run` on signoff/core.toml (DRC,
 LVS and the core's own rows) and on signoff/tsia.toml (every row of the
-channel, on the extracted core), then the list of open items:
+channel and the converter, on the extracted core), then the list of open
+items:
 
     make test
 
-The calibration logic alone: `make rtl-bench` runs its self-checking
-bench and reset test in Icarus, and `make flow` takes it through the stock
-OpenROAD flow into build/flow.
+The logic alone: `make rtl-bench` runs its self-checking bench and reset
+test in Icarus, and `make flow` takes it through the stock OpenROAD flow
+into build/flow.
 
 Longer runs outside CI: `make crossings` runs each block's shortest bench at
 the range crossings (table in doc/crossings.md), `make blocks` the block
@@ -172,10 +204,10 @@ what the package registries serve.
 
 | folder | contents |
 |---|---|
-| ip/ | one leaf cell a file (core, conveyor, demod, chopdrv, bias, trimdac, strongarm, lvlup) and the channel tsia.sp |
+| ip/ | one leaf cell a file (core, conveyor, demod, chopdrv, bias, trimdac, strongarm, lvlup; dsmota, dsmnet, dsmclk, dsmbias, lvldown), the channel tsia.sp, the modulator dsm.sp and the readout tsia_adc.sp |
 | layout/ | core.py (the drawn core) and rules.py (own check of LU.b and the wide-metal spacing) |
-| rtl/ | tsia_cal.sv, its co-simulation wrapper, build rules, and its Icarus bench and reset test in rtl/bench/ |
-| flow/ | the stock OpenROAD flow of tsia_cal: configuration, constraints and the script that prints its figures |
+| rtl/ | tsia_cal.sv, tsia_dec.sv, their top tsia_logic.sv, the co-simulation wrappers, build rules, and the Icarus bench and reset test in rtl/bench/ |
+| flow/ | the stock OpenROAD flow of tsia_logic: configuration, constraints and the script that prints its figures |
 | model/ | the model of errors and noise (tsia_model.py), its command bench, block decks and long records |
 | benches/ | ngspice decks, their measurement files (.meas), shared includes and the crossing corners |
 | signoff/ | tsia.toml (channel), core.toml (drawn core), the locked limits and the pending list |

@@ -13,6 +13,13 @@ At power-up a 6-bit trim DAC, set by a SAR (`tsia_cal`) through a StrongARM
 comparator, cancels the conveyor offset so that little chopping ripple
 reaches the next stage.
 
+Behind the channel sits a second-order incremental delta-sigma converter
+(`tsia_adc`, section 12) on its own supply vddc. It digitises outp - outn
+against a reference input vbg (1.2 V) in frames of 160, 640 or 2560 clock
+cycles, and its decimator (`tsia_dec`) hands the system a 22-bit result per
+frame, so the readout delivers a number, mu = result / (N (N - 1) / 2), that
+reads outp - outn in units of 1.6 vbg.
+
 The channel runs from 3.0 to 3.6 V on sg13_hv devices and the logic from
 1.08 to 1.32 V on the kit's standard cells. The input choppers, both input
 pairs and their mirror loads form a common-centroid core that is drawn and
@@ -38,7 +45,7 @@ The analog channel `tsia` (ip/tsia.sp) has the ports below.
 
 | port | direction | level | function |
 |---|---|---|---|
-| inp, inn | in | 0.35-1.3 V | sensor, through its source resistance |
+| inp, inn | in | 0.47-1.3 V | sensor, through its source resistance (0.47 V: DR1) |
 | outp, outn | out | vdd/2 +- 0.72 V | demodulated output, 2 pF each |
 | ph1i, ph2i | in | vdd | inner chopper phases, 100 kHz |
 | ph1o, ph2o | in | vdd | outer chopper phases, 25 kHz |
@@ -191,11 +198,19 @@ figures of section 5 were measured.
 |---|---|
 | phase levels | 0 and vdd, each through at most 200 ohm |
 | edges | 2 ns; no slower edge was run |
+| timing against clk | every edge 30-400 ns after a falling clk edge, inside the converter's integrating phase; the benches put them 30-54 ns after it |
 | non-overlap of ph1x and ph2x at the source | at least 20 ns, inner and outer |
 | outer edges | each on an inner edge (the outer 1-to-2 and 2-to-1 edges coincide with inner edges within the non-overlap window) |
 | frequencies | inner 100 kHz, outer 25 kHz, four inner half periods in each outer half period |
 | during calibration (cal high) | phases are ignored |
 | phase when chopping starts | phase 1 of both sets high before the first edge |
+
+The converter samples the channel output while clk is high and integrates
+while it is low. A phase edge inside the sampling phase would let the
+sampling capacitor close on a demodulator that is opening, so every chopper
+edge must fall inside the integrating phase, and the gap from the early
+sampling phase p1e falling to the first chopper gate leaving its rail is a
+row (adc_edge_gap, at least 10 ns).
 
 ## 8. Power
 
@@ -287,3 +302,85 @@ lvlup, comparator, demod, startup_1ms, chan_plus, chan_minus, trim_sweep and
 cal_wave). Outside CI, the crossings (doc/crossings.md), the known-answer
 runs of chan (doc/design_review.rst, DR5) and the plot runs of section 10
 ran them. DR6 is open against its own budget (doc/design_review.rst).
+
+## 12. Converter
+
+### 12.1 Function
+
+`tsia_adc` (ip/tsia_adc.sp) holds the channel `tsia`, a 2 pF MIM reservoir on
+each output and the modulator `dsm` (ip/dsm.sp). The modulator is a
+fully differential, discrete-time, second-order single-bit loop with
+delaying integrators and feedback to both, on its own supply vddc. In each
+clock cycle the first integrator takes Cs1 (outp - outn) and, when the bit
+is 1, removes Cr1 vbg, so full scale is FS = (Cr1 / Cs1) vbg = 1.6 vbg
+(1.92 V). The channel output of 0.84 V at -40 C to 1.43 V at 125 C reads mu
+= 0.42 to 0.79. The bit loop (StrongARM, bit latch, reference switches)
+stays on vddc; the logic receives a copy through `lvldown`.
+
+The table below gives the loop's sizes (a side, MIM units of 48 fF).
+
+| item | value |
+|---|---|
+| Cs1, Cr1, Ci1 | 0.25, 0.40, 1.00 pF (5, 8, 20 units) |
+| Cs2, Cr2, Ci2 | 0.25, 0.20, 0.50 pF (5, 4, 10 units) |
+| integrator gains in units of FS | A1 = Cs1 / Ci1 = 1/4, A2 = Cs2 / Ci2 = 1/2 |
+| OTAs | folded cascode, NMOS input, switched-capacitor CMFB, 22 uA each at tt |
+| first OTA | chopped by quarter frames, + - - + |
+| common mode | vcm = vddc / 2 from two PMOS diodes |
+| bias | a second beta multiplier on vddc, 5 uA PTAT to each OTA |
+
+### 12.2 Frames and result
+
+A frame of N cycles (N = 160, 640 or 2560 by osr, table below) starts with
+conv high for one cycle, which clears both integrators in its sampling phase
+and the bit latch, so y[0] = 0. Summing the loop's state equations over the
+frame gives exactly
+
+    mu N (N - 1) / 2 = sum over m = 0..N-1 of (N + 1 - m) y[m] + v2[N] / (A1 A2 FS)
+
+so `result` = sum (N + 1 - m) y[m] and mu = result / (N (N - 1) / 2). The
+last term is the quantisation residue, below 2.2e-4 of full scale at N = 160.
+The first OTA's offset is chopped + - - + over the frame's quarters, whose
+sum and first moment against the linear weights are both zero.
+
+| osr[1:0] | N | frame at 1 MHz |
+|---|---|---|
+| 0 | 160 | 160 us |
+| 1, 3 | 640 | 640 us |
+| 2 | 2560 | 2.56 ms |
+
+Frames start on a rising edge of ph1o, which the logic sees through
+`lvldown` and a two-stage synchroniser: conv rises on the first rising clk
+edge after a ph1o rise, and the first frame after done starts on the second
+ph1o rise after done. N is a whole number of outer periods, so every later
+frame starts on the same edge. `valid` is high for one cycle when a frame
+ends, and `result` holds until the next. A frame whose bit stays at one value
+for more than 16 cycles, or whose mu lies outside 0.15 to 0.85, ends with
+`range_err` instead of valid. recal or reset inside a frame ends it without
+valid.
+
+### 12.3 Ports
+
+The converter adds the ports below to those of the channel (section 3).
+
+| port | direction | level | function |
+|---|---|---|---|
+| vbg | in | 1.2 V | reference, from the system's bandgap (benches: 1 kohm and 100 pF) |
+| clk | in | vddd | 1 MHz clock, the logic's |
+| conv, chop | in | vddd | frame start and first-OTA chopping, from the logic |
+| bit | out | vddd | the modulator's bit, for the decimator |
+| ph1o_n | out | vddd | ph1o inverted, for the logic's frame start |
+| vddc | supply | 3.3 V | the converter's own supply (joined to vdd in a system) |
+
+The logic `tsia_logic` (rtl/tsia_logic.sv) holds `tsia_cal` and `tsia_dec`
+and adds these ports to those of section 3.
+
+| port | direction | function |
+|---|---|---|
+| osr[1:0] | in | frame length, read at a frame's start |
+| ph1o_n | in | outer phase, inverted |
+| bit_in | in | the modulator's bit |
+| conv, chop | out | to the converter |
+| result[21:0] | out | weighted bit sum of the last frame |
+| valid | out | one cycle when result is new |
+| range_err | out | one cycle when a frame left the loop's range |

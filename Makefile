@@ -30,7 +30,24 @@ build/gds/core.gds: layout/core.py
 # The whole chain from supply ramp: calibration, then one frame of 160 reading
 # the sensor; prints the result, mu and the temperature it reads (temp_read_c).
 sim: rtl layout
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+	$(SIGNOFF) sim benches/converter.toml convert --corner tt
+
+# ---- The converter's rows, outside CI -----------------------------------------------
+# convert and dsm at every corner and dsm's two mismatch samples at tt, one
+# thread each, 35-60 CPU-minutes a run; printouts in build/converter/.
+CONV_RUNS := convert_tt convert_slow convert_fast dsm_tt dsm_slow dsm_fast
+.PHONY: converter
+
+converter: rtl layout
+	@mkdir -p build/converter
+	$(MAKE) -j 7 $(foreach r,$(CONV_RUNS),build/converter/$(r).log) build/converter/dsm_tt_samples.log
+
+build/converter/%.log:
+	$(SIGNOFF) sim benches/converter.toml $(firstword $(subst _, ,$*)) --corner $(lastword $(subst _, ,$*)) \
+	    -j 1 --samples 0 --out build/converter/run_$* > $@
+
+build/converter/dsm_tt_samples.log:
+	$(SIGNOFF) sim benches/converter.toml dsm --corner tt -j 1 --samples 2 --out build/converter/run_dsm_samples > $@
 
 # ---- Block benches, at the crossings the ranges allow -----------------------------
 # Each run's printout lands in build/blocks/NAME.log; the review table quotes them.

@@ -1,15 +1,21 @@
 * ============================================================================
 * dsmclk.sp : modulator phases, strobe, bit latch and switch controls
 * ============================================================================
-* Each phase family is enabled only after the other family's last gate net
-* (the complement of its late copy) has passed its NAND threshold, and then a
-* long-channel delay, so the non-overlap holds whatever the gate loads. The
-* early copies p1e and p2e lead p1 and p2 by a second long-channel delay on
-* both edges.
+* Each phase family is enabled only after the other family's complements
+* (p1b and p1eb, or p2b and p2eb) have passed their NAND threshold and ok1
+* or ok2 has then risen through a long PMOS into 120 fF, so the non-overlap
+* holds whatever the gate loads. ok1 and ok2 fall at once and start at vss:
+* neither family is on while vdd ramps.
+*
+* The enable NAND drives the early complement itself, and p1 and p2 follow
+* p1e and p2e through an inverter with a low threshold and a slow rise: the
+* early copies lead on the falling edge, and the late ones rise with them.
+* Every gate on an edge's path costs the simulator about ten steps, so the
+* paths are short and the delays are slow ramps, not gate chains.
 *
 * clr rises with p1 and relies on convh moving before p1 rises, otherwise clr
 * pulses at the start of the cycle after the conv cycle. At tt convh falls
-* 6.5 ns after clkh and p1 leaves its off rail 19.5 ns after it.
+* 6.5 ns after clkh and p1 leaves its off rail 15.9 ns after it.
 *
 * The bit clear is gated by p2eb, so a late convh edge can never move ry or
 * rn while p2e is still on.
@@ -18,100 +24,72 @@
 + clr clrb ry ryb rn rnb cha chab chb chbb bitb vdd vss
 
 * ---- Clock in ----------------------------------------------------------------
-xckbn  ckb    clkh   vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xckbp  ckb    clkh   vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-xckn   ck     ckb    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xckp   ck     ckb    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
+* drives the p2eb NAND
+xckbn  ckb    clkh   vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xckbp  ckb    clkh   vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
 
-* ---- Phase 1 enable, go1 = clk and not wait2 ---------------------------------
-xg1na  go1    ckb    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xg1nb  go1    wait2  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xg1pa  sg1    ckb    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xg1pb  go1    wait2  sg1    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
+* ---- p1eb = not (clk and ok1), p1e, strobe -----------------------------------
+* the enable NAND drives p1eb itself, 140 fF
+xe1na  se1    clkh   vss    vss    sg13_hv_nmos w=6u    l=0.45u ng=2
+xe1nb  p1eb   ok1    se1    vss    sg13_hv_nmos w=6u    l=0.45u ng=2
+xe1pa  p1eb   clkh   vdd    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=2
+xe1pb  p1eb   ok1    vdd    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=2
+xp1en  p1e    p1eb   vss    vss    sg13_hv_nmos w=3u    l=0.45u ng=1
+xp1ep  p1e    p1eb   vdd    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=1
+xstn   strobe p1eb   vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
+xstp   strobe p1eb   vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 
-* ---- Phase 2 enable, go2 = not clk and not wait1 -----------------------------
-xg2na  go2    ck     vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xg2nb  go2    wait1  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xg2pa  sg2    ck     vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xg2pb  go2    wait1  sg2    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
+* ---- p1, p1b follow p1e ------------------------------------------------------
+* l1 senses p1e at a low threshold and rises through 0.5u/2u, so p1 falls
+* 2 ns after p1e is off; l1 falls fast, so p1 rises with p1e
+xl1n   l1     p1e    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xl1p   l1     p1e    vdd    vdd    sg13_hv_pmos w=0.5u  l=2u    ng=1
+xp1n   p1     l1     vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
+xp1p   p1     l1     vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
+xp1bn  p1b    p1     vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
+xp1bp  p1b    p1     vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
 
-* ---- Phase 1 family off sense and delay --------------------------------------
-* busy1 is high until both p1b and p1eb are high
+* ---- p2eb = not (not clk and ok2), p2e ---------------------------------------
+* the enable NAND drives p2eb itself, 90 fF
+xe2na  se2    ckb    vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
+xe2nb  p2eb   ok2    se2    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
+xe2pa  p2eb   ckb    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
+xe2pb  p2eb   ok2    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
+xp2en  p2e    p2eb   vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xp2ep  p2e    p2eb   vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
+
+* ---- p2, p2b follow p2e ------------------------------------------------------
+* as p1: a 0.5u/2u pull-up sets the 2 ns lead
+xl2n   l2     p2e    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xl2p   l2     p2e    vdd    vdd    sg13_hv_pmos w=0.5u  l=2u    ng=1
+xp2n   p2     l2     vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
+xp2p   p2     l2     vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
+xp2bn  p2b    p2     vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
+xp2bp  p2b    p2     vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
+
+* ---- Phase 1 family off sense, ok2 -------------------------------------------
+* busy1 is high until both p1b and p1eb are high. ok2 falls at once and rises
+* through a long PMOS into 120 fF: the non-overlap. It starts at vss, so
+* neither family is enabled while vdd ramps.
 xb1na  sb1    p1b    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xb1nb  busy1  p1eb   sb1    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xb1pa  busy1  p1b    vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 xb1pb  busy1  p1eb   vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
-* long channels and 120 fF set the non-overlap
-xd1n   slow1  busy1  vss    vss    sg13_hv_nmos w=0.5u  l=4u    ng=1
-xd1p   slow1  busy1  vdd    vdd    sg13_hv_pmos w=1u    l=4u    ng=1
-xd1c   slow1  vss           cap_cmim     w=9u    l=9u
-xw1n   wait1  slow1  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xw1p   wait1  slow1  vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
+xk2n   ok2    busy1  vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xk2p   ok2    busy1  vdd    vdd    sg13_hv_pmos w=1u    l=4u    ng=1
+xk2c   ok2    vss           cap_cmim     w=9u    l=9u
 
-* ---- Phase 2 family off sense and delay --------------------------------------
+* ---- Phase 2 family off sense, ok1 -------------------------------------------
 xb2na  sb2    p2b    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xb2nb  busy2  p2eb   sb2    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xb2pa  busy2  p2b    vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 xb2pb  busy2  p2eb   vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
-xd2n   slow2  busy2  vss    vss    sg13_hv_nmos w=0.5u  l=4u    ng=1
-xd2p   slow2  busy2  vdd    vdd    sg13_hv_pmos w=1u    l=4u    ng=1
-xd2c   slow2  vss           cap_cmim     w=9u    l=9u
-xw2n   wait2  slow2  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xw2p   wait2  slow2  vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-
-* ---- p1e, p1eb, strobe and the logic copy e1 ---------------------------------
-* drivers for 100 fF a net
-xe1nn  e1n    go1    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xe1np  e1n    go1    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xp1en  p1e    e1n    vss    vss    sg13_hv_nmos w=3u    l=0.45u ng=1
-xp1ep  p1e    e1n    vdd    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=1
-xp1fn  p1eb   p1e    vss    vss    sg13_hv_nmos w=3u    l=0.45u ng=1
-xp1fp  p1eb   p1e    vdd    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=1
-xstn   strobe e1n    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xstp   strobe e1n    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-xe1n   e1     e1n    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xe1p   e1     e1n    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-
-* ---- p1, p1b, late by the lead delay -----------------------------------------
-* drivers for 150 fF a net
-xl1dn  lag1   e1     vss    vss    sg13_hv_nmos w=0.5u  l=4u    ng=1
-xl1dp  lag1   e1     vdd    vdd    sg13_hv_pmos w=1u    l=4u    ng=1
-xl1c   lag1   vss           cap_cmim     w=4u    l=4u
-xl1n   l1     lag1   vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xl1p   l1     lag1   vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-xl1bn  l1n    l1     vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xl1bp  l1n    l1     vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xp1n   p1     l1n    vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
-xp1p   p1     l1n    vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
-xp1bn  p1b    p1     vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
-xp1bp  p1b    p1     vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
-
-* ---- p2e, p2eb and the logic copy e2 -----------------------------------------
-* drivers for 60 fF a net
-xe2nn  e2n    go2    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xe2np  e2n    go2    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xp2en  p2e    e2n    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xp2ep  p2e    e2n    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xp2fn  p2eb   p2e    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xp2fp  p2eb   p2e    vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xe2n   e2     e2n    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xe2p   e2     e2n    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-
-* ---- p2, p2b, late by the lead delay -----------------------------------------
-xl2dn  lag2   e2     vss    vss    sg13_hv_nmos w=0.5u  l=4u    ng=1
-xl2dp  lag2   e2     vdd    vdd    sg13_hv_pmos w=1u    l=4u    ng=1
-xl2c   lag2   vss           cap_cmim     w=4u    l=4u
-xl2n   l2     lag2   vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xl2p   l2     lag2   vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-xl2bn  l2n    l2     vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xl2bp  l2n    l2     vdd    vdd    sg13_hv_pmos w=5u    l=0.4u  ng=1
-xp2n   p2     l2n    vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
-xp2p   p2     l2n    vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
-xp2bn  p2b    p2     vss    vss    sg13_hv_nmos w=4u    l=0.45u ng=1
-xp2bp  p2b    p2     vdd    vdd    sg13_hv_pmos w=10u   l=0.4u  ng=1
+xk1n   ok1    busy2  vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xk1p   ok1    busy2  vdd    vdd    sg13_hv_pmos w=1u    l=4u    ng=1
+xk1c   ok1    vss           cap_cmim     w=9u    l=9u
 
 * ---- Bit latch ---------------------------------------------------------------
-* NAND latch, open while e1 is high, cleared while keep is low
+* NAND latch, open while strobe is high, cleared while keep is low
 xcqn   cmpqb  cmpq   vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xcqp   cmpqb  cmpq   vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 xkpna  skp    convh  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
@@ -120,16 +98,16 @@ xkppa  keep   convh  vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 xkppb  keep   p2eb   vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 
 xsna   ss1    cmpq   vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
-xsnb   ss2    e1     ss1    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
+xsnb   ss2    strobe ss1    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xsnc   setn   keep   ss2    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xspa   setn   cmpq   vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
-xspb   setn   e1     vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
+xspb   setn   strobe vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 xspc   setn   keep   vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 
 xrna   sr1    cmpqb  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
-xrnb   resetn e1     sr1    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
+xrnb   resetn strobe sr1    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xrpa   resetn cmpqb  vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
-xrpb   resetn e1     vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
+xrpb   resetn strobe vdd    vdd    sg13_hv_pmos w=1u    l=0.4u  ng=1
 
 xqna   sq     setn   vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xqnb   bit    bitn   sq     vss    sg13_hv_nmos w=1u    l=0.45u ng=1
@@ -147,9 +125,9 @@ xbon   bitb   bit    vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
 xbop   bitb   bit    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 
 * ---- ry = p2e and bit --------------------------------------------------------
-xryna  sry    e2     vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xryna  sry    p2e    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
 xrynb  ryn    bit    sry    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xrypa  ryn    e2     vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
+xrypa  ryn    p2e    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 xrypb  ryn    bit    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 xryn   ry     ryn    vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xryp   ry     ryn    vdd    vdd    sg13_hv_pmos w=4u    l=0.4u  ng=1
@@ -157,22 +135,23 @@ xrybn  ryb    ry     vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xrybp  ryb    ry     vdd    vdd    sg13_hv_pmos w=4u    l=0.4u  ng=1
 
 * ---- rn = p2e and not bit ----------------------------------------------------
-xrnna  srn    e2     vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
+xrnna  srn    p2e    vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
 xrnnb  rnn    bitn   srn    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xrnpa  rnn    e2     vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
+xrnpa  rnn    p2e    vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 xrnpb  rnn    bitn   vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
 xrnn   rn     rnn    vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xrnp   rn     rnn    vdd    vdd    sg13_hv_pmos w=4u    l=0.4u  ng=1
 xrnbn  rnb    rn     vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xrnbp  rnb    rn     vdd    vdd    sg13_hv_pmos w=4u    l=0.4u  ng=1
 
-* ---- clr = p1 and convh ------------------------------------------------------
-xclna  scl    l1     vss    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xclnb  clrn   convh  scl    vss    sg13_hv_nmos w=2u    l=0.45u ng=1
-xclpa  clrn   l1     vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-xclpb  clrn   convh  vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
-xcln   clr    clrn   vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
-xclp   clr    clrn   vdd    vdd    sg13_hv_pmos w=4u    l=0.4u  ng=1
+* ---- clr = p1 and convh, from l1 ---------------------------------------------
+* clr moves with p1, one gate after l1 as p1 is
+xcvn   cvb    convh  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1
+xcvp   cvb    convh  vdd    vdd    sg13_hv_pmos w=2.5u  l=0.4u  ng=1
+xclna  clr    l1     vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
+xclnb  clr    cvb    vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
+xclpa  scl    l1     vdd    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=2
+xclpb  clr    cvb    scl    vdd    sg13_hv_pmos w=8u    l=0.4u  ng=2
 xclbn  clrb   clr    vss    vss    sg13_hv_nmos w=1.5u  l=0.45u ng=1
 xclbp  clrb   clr    vdd    vdd    sg13_hv_pmos w=4u    l=0.4u  ng=1
 

@@ -3,7 +3,7 @@ gain measurement known-answer deck
 * gain_known.sp : known chopped gain through gain.meas
 * ============================================================================
 * From 20 us the sensor reads 50 mV and the output 1.0 V with a 25 kHz ripple
-* of +-0.2 V that cancels over the 80 us window: gain 20, 26.021 dB. Before
+* of +-0.2 V that cancels over the 40 us window: gain 20, 26.021 dB. Before
 * 20 us the input is 0.2 V and the output -3 V, so an early window shows.
 
 vsd    nsd    0  pwl(0 0.2  19.9u 0.2  20u 0.05)

@@ -217,11 +217,17 @@ what the package registries serve.
 
 ## 8. Status
 
-Every block is on transistors, the core is drawn, extracted and simulated
-in every bench, and every row of the specification is met. The model, the
-logic's bench, reset test and stock flow, the planted faults and the
-datasheet with its curves are built, and `signoff/pending` is empty. The
-review findings and the runs that close them are in
-`doc/design_review.rst` (DR6 is open against its own budget there); the
-range crossings in `doc/crossings.md`; design failures met on the way in
-`notes/`.
+The channel is on transistors with the core drawn, extracted and simulated
+in every bench, and every row of the specification is met. The converter is
+built as a first cut on transistors: its leaves (dsmota, dsmnet, dsmclk,
+dsmbias, lvldown), the parents dsm.sp and tsia_adc.sp, the decimator and the
+logic top with its bench, reset test and stock flow. Its OTA loop and phase
+generator are judged in CI. Its whole-chain bench (`convert`) and
+modulator bench (`dsm`) run outside CI from benches/converter.toml (`make
+converter`), because one run takes 35-60 CPU-minutes and the modulator deck
+has stopped with a solver error (notes/convert-cost.md); their rows stand in
+`signoff/pending` with the converter's model, faults and drawing, which are
+not built yet. The review findings and the runs that close them are in
+`doc/design_review.rst`, the range crossings in `doc/crossings.md`, the CPU
+cost of CI by bench in `doc/ci_cost.md`, and design failures met on the way
+in `notes/`.

@@ -27,3 +27,23 @@ Tried and dropped:
 - chan and cmrr_sig with 50 ns: cmrr_sig fell from 98.4 to 91.0 dB, which is
   the solver's floor, not the circuit, for 8% less time.
 - trim_drift with 100 ns stopped with "timestep too small" on inp at 25 us.
+
+Second round, 2026-12-25, on a machine that runs the chan deck of commit
+4ca7c26 at tt in 392 user s (the 170-minute CI run gave it about 4.2
+minutes, 252 s, a run): each figure at tt without mismatch, one thread,
+other jobs on the machine.
+
+| bench | before | after | change | figures |
+|---|---|---|---|---|
+| chan | 292 | 200 | xtrtol 7 (notes/bench-xspice-trtol.md) | vos_res 0.3042 to 0.3068 uV, cmrr 144.94 to 144.35 dB |
+| chan, slow and fast | | 231, 227 | xtrtol 7 | vos_res 0.295 and 0.372 uV, cmrr 144.7 and 146.7 dB |
+| func | 168 (first round) | 130 | xtrtol 7 | 25.867 dB, 1.1091 mW, t_cal 45.501 us |
+| cmrr_sig | 142 | 102 | one outer period a window, step at 60 us, run 110 us | 98.419 to 98.343 dB |
+| gain (two temperatures) | 106 | 76 | one outer period, run 60 us | 25.864 and 25.852 dB both |
+
+From one cmrr_sig run at tt that kept the 190 us deck: the window after
+the step read 1056.9075 mV over 110-150 us and 1056.9021 mV over 150-190 us,
+so one period just after the step reads the CMRR 0.5 dB lower than two
+periods (97.6 against 98.1 dB); the window before the step read the same
+to 0.03 uV over either period. chan keeps two outer periods each side:
+its locked rows say so.

@@ -1,0 +1,37 @@
+# Modulator decks stop on a NaN from the hv PSP model
+
+Seen: the dsm and convert decks stop with "timestep too small ... trouble
+with node vbg" at times that move with every option (2.74, 4.81, 6.0, 8.0,
+11.0 us in the cut dsm deck at reltol 1e-3 to 3e-4; 212.5 us in the whole
+dsm deck at 1e-4; 7.27 us in convert at slow with trtol 7), 2026-12-24.
+With `set ngdebug` ngspice prints "non-convergence, node vbg is nan": vbg is
+only the deck's first node that is not driven by a source, and the whole
+solution is NaN. Removing either OTA, the second bias or the phase
+generator, or adding cshunt, rshunt, gmin, vntol or abstol, moves the stop
+or hides it in one deck and not in the next, so no block is to blame.
+
+Cause, as far as run: the impact-ionization branch of the kit's hv PSP
+model. Diagnostic copies of the kit's model folder outside the project
+(/tmp), cut dsm deck, reltol 1e-3, tt:
+
+| copy | stop |
+|---|---|
+| as in the kit | 2.74 us |
+| swigate 0 | 2.74 us |
+| swgidl 0 | 2.74 us |
+| swimpact 0 | none to 30 us (105 user s; with trtol 20, 64 s against 153 s at the project's settings) |
+
+Each of the 345 modulator transistors, evaluated alone with its terminal
+voltages of the last accepted point and of the extrapolated next one, gives
+no NaN, so the NaN comes from a Newton iterate far from the solution.
+ngspice's OSDI load evaluates every device at the last iterate (prev_solve
+= CKTrhsOld in src/osdi/osdiload.c, ngspice's source), also after a
+rejected step, so once one iterate is NaN every shorter step fails too.
+
+Fix: none in the project. The kit's model and ngspice are not the
+project's to change, and switching impact ionization off in a bench would
+change the transistors that the rows judge. The modulator decks keep
+reltol 1e-4; the convert deck at slow runs with trtol 1 (ngspice's default
+for a deck with the logic) as a retry of the same deck; the converter's
+rows stand in signoff/pending, and the shared tool notes do not hold this
+trap yet (pending row notes_psp_nan).

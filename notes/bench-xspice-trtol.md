@@ -21,5 +21,5 @@ control as the others. Runs at tt, nominal, one thread, 2026-12-24:
 | chan vos_sampled_uv, t_cal_us | 6.6348e-07, 45.501 | 6.6348e-07, 45.501 |
 | convert cut to 20 us, user s | 459 | 267 |
 
-The modulator decks are a different matter: with trtol 7 the convert
-deck at slow stopped at 7.27 us (notes/psp-impact-nan.md).
+The modulator decks stop at some corners with either value
+(notes/psp-impact-nan.md).

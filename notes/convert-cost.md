@@ -5,16 +5,27 @@ Seen: bench convert (channel, modulator and logic from reset, one frame of
 first run, and its second run, with the limit raised, took more than 52
 CPU-minutes. The modulator-only deck of bench dsm (351 us) took about 29
 CPU-minutes to reach 212.5 us, where it stopped with "timestep too small"
-at node vbg (notes/dsmclk-vbg-full-deck.md). The channel's own benches take
-1.2 CPU-seconds a simulated microsecond; the modulator adds 6.5-10.7.
+at node vbg.
 
 Cause: ngspice follows every gate edge of the modulator's clock path with
-15-30 ps steps, about 740-920 accepted points a clock cycle
-(notes/dsmclk-sim-cost.md), and each point evaluates some 880 devices in
-the whole chain. A deck-level reltol of 1e-3 does not run through.
+15-30 ps steps, about 700 accepted points and 2,400 Newton iterations a
+clock cycle in the whole chain as in the modulator alone, and each iteration
+loads some 870 transistors: 4 ms an iteration in the whole chain against
+1.4 ms in the modulator alone (rusage, 16 us cut decks at tt, 2026-12-25).
+The channel's own benches take 0.8-1.2 CPU-seconds a simulated microsecond;
+with the modulator the chain takes 13-19. The deck also ran with trtol 1,
+which ngspice sets for any deck with the logic (notes/bench-xspice-trtol.md).
 
-Fix, partial: the phase generator lost its lag stages (-40% a microsecond).
-The two benches and their rows moved to benches/converter.toml, run by `make
-converter` outside CI, and stand in signoff/pending; the OTA's loop and the
-phase generator's gaps, which cost little, run in CI. Open: a modulator
-deck that runs through, and a cheaper clock path.
+Measured, convert at tt cut to 20 us (supply ramp and the start of
+calibration), one thread, 2026-12-25: 459 user s with trtol 1, 267 s with
+trtol 7; from 20 to 40 us, 18.6 s a microsecond with trtol 7. The whole
+deck: 75-130 CPU-minutes a corner, more than CI's budget holds for one run
+beside the channel's benches.
+
+Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
+the two benches and their rows run from benches/converter.toml outside CI
+(`make converter`) and stand in signoff/pending; the OTA's loop and the
+phase generator's gaps, which cost little, run in CI. Open: the modulator
+decks stop on a NaN of the kit's hv PSP model or a failed Newton start at a
+latch's flip, with trtol 7 or 1 (notes/psp-impact-nan.md), so neither bench
+has yet run through at every corner; and a cheaper clock path.

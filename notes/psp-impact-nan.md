@@ -28,10 +28,23 @@ ngspice's OSDI load evaluates every device at the last iterate (prev_solve
 = CKTrhsOld in src/osdi/osdiload.c, ngspice's source), also after a
 rejected step, so once one iterate is NaN every shorter step fails too.
 
+Tried on the whole decks, 2026-12-25: trtol 1 in place of 7, which cuts
+more steps, did not help. The dsm deck stopped at 31.5 us (tt, trouble at
+clkh), 44.5 us (slow, vbg) and 31.5 us (fast, clk), where it had run to
+212.5 us at tt with 7. The convert deck, with the channel's settings
+(trtol 7), stopped at 111.5 us at tt (inside the frame, "cause unrecorded"),
+7.27 us at slow and 67.5 us at fast ("trouble with node
+xadc.xdsm.xls_clk.na", the clock's level shifter); with trtol 1 at 34.5 us
+at slow ("cause unrecorded", the first step of a clock edge, every node
+at rest) and 31.5 us at fast (xls_clk.na again). All but the stops during
+the supply ramp fall on a rising clock edge, where the clock's level
+shifter and the comparator flip. A rejected step hands its last iterate on
+as the start of the next try, so a try that overshoots a latch's flip can
+leave every shorter try to start on the far side of it.
+
 Fix: none in the project. The kit's model and ngspice are not the
 project's to change, and switching impact ionization off in a bench would
-change the transistors that the rows judge. The modulator decks keep
-reltol 1e-4; the convert deck at slow runs with trtol 1 (ngspice's default
-for a deck with the logic) as a retry of the same deck; the converter's
-rows stand in signoff/pending, and the shared tool notes do not hold this
-trap yet (pending row notes_psp_nan).
+change the transistors that the rows judge. The modulator decks keep the
+channel's settings (reltol 1e-4, trtol 7); the converter's rows stand in
+signoff/pending, and the shared tool notes do not hold this trap yet
+(pending row notes_psp_nan).

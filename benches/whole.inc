@@ -5,9 +5,10 @@
 * including this file.
 
 * ---- Solver -------------------------------------------------------------------
-* KLU ran these transients 13% faster than the default solver with the same
-* figures (chan at tt, notes/bench-cpu-budget.md). Never on a noise deck.
-.options klu
+* The default solver. KLU ran chan 7% faster, but chan at tt, mismatch sample
+* 1, then stopped at 0.2 ns ("timestep too small", trouble with an rppd's
+* thermal node), which the default solver runs through
+* (notes/bench-cpu-budget.md).
 
 * ---- Supplies, ramped 0-10 us ------------------------------------------------
 vvdd   vdd  0 pwl(0 0 10u {vdd})

@@ -10,12 +10,13 @@ BUILD is the build/signoff folder of the run, RUN the words that name the
 run (commit, date, machine), USER_MIN the user CPU minutes of the whole
 `.ci/run` as /usr/bin/time reported them.
 
-Every simulation or tool run that signoff starts has a folder of its own
-with the command line (run.log.cmd, written when the run starts) and the
-log (run.log, written to its end). A run's time is the interval between the
-two files' modification times: wall time, which for a one-thread ngspice
-run on a machine with a free core is its CPU time. Runs are grouped by the
-folder that holds them (configuration, fault, bench). What the run folders
+Every simulation or tool run that signoff starts leaves its command line
+(NAME.log.cmd, written when the run starts: run, command, extract, drc and
+others) beside its log (NAME.log, written to its end). A run's time is the
+interval between the two files' modification times: wall time, which for a
+one-thread run on a machine with a free core is its CPU time, and more
+where the machine's cores are all busy. Runs are grouped by the folder that
+holds their folder (configuration, fault, bench). What the run folders
 do not hold (the measurement tests, layout, extraction, signoff's own work)
 is the total less their sum. A folder with a command line and no log, no
 run at all, or a total that is not a positive number is an error.
@@ -36,8 +37,8 @@ def runs(build):
     if not build.is_dir():
         raise CostError(f"{build}: no such folder")
     found = []
-    for cmd in sorted(build.rglob("run.log.cmd")):
-        log = cmd.with_name("run.log")
+    for cmd in sorted(build.rglob("*.log.cmd")):
+        log = cmd.with_name(cmd.name[:-len(".cmd")])
         if not log.is_file():
             raise CostError(f"{cmd.parent}: a command line and no log")
         seconds = os.stat(log).st_mtime - os.stat(cmd).st_mtime

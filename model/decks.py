@@ -164,8 +164,8 @@ def inj_deck(path_header, path_netlist, temp_c, input_held=False):
     gates = ("hi lo lo hi lo hi hi lo lo hi" if input_held
              else "so1 so1b so2 so2b sc scb si1 si1b si2 si2b")
     lines = [header(path_header, path_netlist, title),
-             "* KLU, as in the channel's transient benches; the noise deck keeps the default",
-             ".options klu",
+             "* the default solver: with KLU the transient's operating point failed at slow",
+             "* (notes/bench-cpu-budget.md)",
              "vhi    hi 0 {vdd}", "vlo    lo 0 0",
              f".param vcm={vcm:.9g}",
              "vsp    sensp 0 dc {vcm}", "vsn    sensn 0 dc {vcm}",

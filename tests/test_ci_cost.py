@@ -13,11 +13,11 @@ sys.path.insert(0, str(ROOT / "doc"))
 import ci_cost  # noqa: E402
 
 
-def make_run(build, group, name, seconds):
+def make_run(build, group, name, seconds, stem="run"):
     folder = Path(build) / group / name
     folder.mkdir(parents=True)
-    cmd = folder / "run.log.cmd"
-    log = folder / "run.log"
+    cmd = folder / f"{stem}.log.cmd"
+    log = folder / f"{stem}.log"
     cmd.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
     os.utime(cmd, (1000.0, 1000.0))
@@ -37,6 +37,14 @@ def test_groups_sum_and_order(tmp_path):
     assert lines[5].endswith("| | 3.0 | 30.0% |")
 
 
+def test_command_benches_count(tmp_path):
+    make_run(tmp_path, "tsia/spec/model", "slow", 180, stem="command")
+    make_run(tmp_path, "tsia/spec/chan", "tt", 60)
+    lines = ci_cost.table(ci_cost.runs(tmp_path), 4.0)
+    assert lines[2] == "| tsia/spec/model | 1 | 3.0 | 75.0% |"
+    assert lines[3] == "| tsia/spec/chan | 1 | 1.0 | 25.0% |"
+
+
 def test_order_follows_minutes_not_names(tmp_path):
     make_run(tmp_path, "a", "r", 30)
     make_run(tmp_path, "b", "r", 90)
@@ -46,8 +54,8 @@ def test_order_follows_minutes_not_names(tmp_path):
 
 
 def test_run_without_log_fails(tmp_path):
-    folder = make_run(tmp_path, "tsia/spec/chan", "tt", 10)
-    (folder / "run.log").unlink()
+    folder = make_run(tmp_path, "tsia/spec/chan", "tt", 10, stem="command")
+    (folder / "command.log").unlink()
     with pytest.raises(ci_cost.CostError):
         ci_cost.runs(tmp_path)
 

@@ -35,9 +35,8 @@ other jobs on the machine.
 
 | bench | before | after | change | figures |
 |---|---|---|---|---|
-| chan | 292 | 200 | xtrtol 7 (notes/bench-xspice-trtol.md) | vos_res 0.3042 to 0.3068 uV, cmrr 144.94 to 144.35 dB |
-| chan, slow and fast | | 231, 227 | xtrtol 7 | vos_res 0.295 and 0.372 uV, cmrr 144.7 and 146.7 dB |
-| func | 168 (first round) | 130 | xtrtol 7 | 25.867 dB, 1.1091 mW, t_cal 45.501 us |
+| chan | 292 | 200 | xtrtol 7, dropped (notes/bench-xspice-trtol.md) | vos_res 0.3042 to 0.3068 uV, cmrr 144.94 to 144.35 dB |
+| func | 168 (first round) | 130 | xtrtol 7, dropped | 25.867 dB, 1.1091 mW, t_cal 45.501 us |
 | cmrr_sig | 142 | 102 | one outer period a window, step at 60 us, run 110 us | 98.419 to 98.343 dB |
 | gain (two temperatures) | 106 | 76 | one outer period, run 60 us | 25.864 and 25.852 dB both |
 
@@ -47,3 +46,17 @@ so one period just after the step reads the CMRR 0.5 dB lower than two
 periods (97.6 against 98.1 dB); the window before the step read the same
 to 0.03 uV over either period. chan keeps two outer periods each side:
 its locked rows say so.
+
+The same CI run (commit 4a674a3) lost the model bench at slow: the
+transient's operating point of its injection deck failed ("Transient op
+failed, timestep too small, trouble with node inp") with KLU, which the
+first round had added; the same deck runs with the default solver (37 s),
+so the model's decks keep the default solver. That run took 158.6 user
+CPU-minutes with xtrtol 7 and the two runs lost early.
+
+KLU is dropped from the chan and func decks (benches/whole.inc) too: with
+trtol 1, chan at tt, mismatch sample 1 stopped at 0.2 ns ("timestep too
+small", trouble with node xtsia.xconv.xrop2.dt) with KLU and ran on with the
+default solver (cut to 3 us, 2026-12-25). The decks that kept KLU (gain,
+gain_lo, gain_hi, cmrr_sig, trim_drift, chopdrv, chopdrv_zero) ran all their
+CI runs through in the run of commit 4a674a3.

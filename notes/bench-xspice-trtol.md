@@ -9,8 +9,8 @@ benches without the logic (gain, cmrr_sig, trim_drift, dsm) run with 7.
 Cause: ngspice's own rule for XSPICE circuits; the control variable
 `xtrtol` sets the value it uses instead ("Override trtol to 7").
 
-Fix: `init = ["set xtrtol=7"]` in the [spice] section of
-signoff/tsia.toml, so the decks with the logic take the same time-step
+Tried: `init = ["set xtrtol=7"]` in the [spice] section of
+signoff/tsia.toml, so that the decks with the logic take the same time-step
 control as the others. Runs at tt, nominal, one thread, 2026-12-24:
 
 | run | trtol 1 | trtol 7 |
@@ -21,5 +21,13 @@ control as the others. Runs at tt, nominal, one thread, 2026-12-24:
 | chan vos_sampled_uv, t_cal_us | 6.6348e-07, 45.501 | 6.6348e-07, 45.501 |
 | convert cut to 20 us, user s | 459 | 267 |
 
-The modulator decks stop at some corners with either value
-(notes/psp-impact-nan.md).
+chan ran through at slow and fast too (231 and 227 s), func at tt (130 s,
+the same figures). Then the CI run of commit 4a674a3 (clean clone,
+2026-12-25) lost chan at tt, mismatch sample 1: "timestep too small" at
+3.68 us, during the supply ramp, trouble with node inp, the deck's first
+node that no source drives, which is how the NaN of
+notes/psp-impact-nan.md shows. With trtol 1 every CI run before had run
+all 18 chan runs through.
+
+Fix: dropped; the decks with the logic keep ngspice's trtol 1, and the CPU
+that it would have saved is still spent (notes/bench-cpu-budget.md).

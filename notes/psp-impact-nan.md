@@ -42,9 +42,14 @@ shifter and the comparator flip. A rejected step hands its last iterate on
 as the start of the next try, so a try that overshoots a latch's flip can
 leave every shorter try to start on the far side of it.
 
+The channel shows it too, more rarely: with trtol 7 in the decks with the
+logic, chan at tt, mismatch sample 1, stopped at 3.68 us in the CI run of
+commit 4a674a3 (trouble with node inp, its first free node), where trtol 1
+has run every CI run through (notes/bench-xspice-trtol.md).
+
 Fix: none in the project. The kit's model and ngspice are not the
 project's to change, and switching impact ionization off in a bench would
-change the transistors that the rows judge. The modulator decks keep the
-channel's settings (reltol 1e-4, trtol 7); the converter's rows stand in
-signoff/pending, and the shared tool notes do not hold this trap yet
-(pending row notes_psp_nan).
+change the transistors that the rows judge. The decks keep ngspice's own
+settings (reltol 1e-4; trtol 7, and 1 where the logic is in the deck); the
+converter's rows stand in signoff/pending, and the shared tool notes do not
+hold this trap yet (pending row notes_psp_nan).

@@ -34,7 +34,7 @@ sim: rtl layout
 
 # ---- The converter's rows, outside CI -----------------------------------------------
 # convert and dsm at every corner and dsm's two mismatch samples at tt, one
-# thread each, 40 CPU-minutes to two CPU-hours a run; printouts in build/converter/.
+# thread each, 40 minutes to two hours of CPU a run; printouts in build/converter/.
 CONV_RUNS := convert_tt convert_slow convert_fast dsm_tt dsm_slow dsm_fast
 .PHONY: converter
 

@@ -26,8 +26,19 @@ the same figures). Then the CI run of commit 4a674a3 (clean clone,
 2026-12-25) lost chan at tt, mismatch sample 1: "timestep too small" at
 3.68 us, during the supply ramp, trouble with node inp, the deck's first
 node that no source drives, which is how the NaN of
-notes/psp-impact-nan.md shows. With trtol 1 every CI run before had run
-all 18 chan runs through.
+notes/psp-impact-nan.md shows. With trtol 1 every CI run before the
+chopper edges moved to 30-54 ns after the clock's fall had run all 18 chan
+runs through.
 
-Fix: dropped; the decks with the logic keep ngspice's trtol 1, and the CPU
-that it would have saved is still spent (notes/bench-cpu-budget.md).
+The next CI run (commit a0c5140), with trtol 1 and the default solver,
+lost chan at tt, mismatch sample 6: "timestep too small" at 147.03 us, on
+an inner chopper edge, "cause unrecorded". A whole chan set (3 corners, 6
+samples) with xtrtol 7 and the default solver lost tt sample 1 again, at
+the same 3.679 us.
+
+Fix: xtrtol 4. The whole chan set ran through at every corner and sample,
+2026-12-25, in 4595 user s (with trtol 1 the CI run's 18 chan runs took
+about 108 minutes of run time); func ran through at the three corners. The
+figures: vos_res 0.245-0.508 uV at tt, 0.257-0.444 at slow, 0.281-0.628 at
+fast. Which runs stop moves with every setting; it is the trap of
+notes/psp-impact-nan.md, not a property of one value.

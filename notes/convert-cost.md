@@ -18,10 +18,11 @@ which ngspice sets for any deck with the logic (notes/bench-xspice-trtol.md).
 
 Measured, convert at tt cut to 20 us (supply ramp and the start of
 calibration), one thread, 2026-12-25: 459 user s with trtol 1, 267 s with
-trtol 7; from 20 to 40 us, 18.6 s a microsecond with trtol 7. With trtol 1,
-which the deck runs with (notes/bench-xspice-trtol.md), the slow corner took
-1053 s to 34.5 us, about 30 s a microsecond: near two CPU-hours for the
-whole deck at a corner, against CI's 150 CPU-minutes for everything.
+trtol 7; from 20 to 40 us, 18.6 s a microsecond with trtol 7 (tt stopped
+at 111.5 us after 2160 s). With trtol 1 the slow corner took 1053 s to
+34.5 us, about 30 s a microsecond. The whole deck costs one to two
+CPU-hours at a corner (trtol 7 to 1; the channel's decks now take 4,
+notes/bench-xspice-trtol.md), against CI's 150 CPU-minutes for everything.
 
 Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
 the two benches and their rows run from benches/converter.toml outside CI

@@ -45,11 +45,13 @@ leave every shorter try to start on the far side of it.
 The channel shows it too, more rarely: with trtol 7 in the decks with the
 logic, chan at tt, mismatch sample 1, stopped at 3.68 us in the CI run of
 commit 4a674a3 (trouble with node inp, its first free node), where trtol 1
-has run every CI run through (notes/bench-xspice-trtol.md).
+had run every CI run through before the chopper edges moved; with trtol 1
+tt sample 6 stopped at 147.03 us (notes/bench-xspice-trtol.md).
 
 Fix: none in the project. The kit's model and ngspice are not the
 project's to change, and switching impact ionization off in a bench would
-change the transistors that the rows judge. The decks keep ngspice's own
-settings (reltol 1e-4; trtol 7, and 1 where the logic is in the deck); the
+change the transistors that the rows judge. The decks keep reltol 1e-4 and
+trtol 7, and 4 where the logic is in the deck, the value with which all 18
+chan runs went through (notes/bench-xspice-trtol.md); the
 converter's rows stand in signoff/pending, and the shared tool notes do not
 hold this trap yet (pending row notes_psp_nan).

@@ -354,6 +354,62 @@ their commit; all are of 2026-12-24.
      - One gain run at tt: 176 s extracted against 140 s schematic (+26%).
        Whole CI run on commit 7012aa1: 27.3 minutes on 8 cores.
 
+   * - R4.1
+     - not run
+     - open
+     - The model's unit counts are unchanged; Ri and Ro as built and a
+       fault the model follows belong to the converter's model (pending
+       key dsm_model).
+   * - R4.2
+     - chopdrv and chopdrv_zero (run G)
+     - closed
+     - outer_turn_spread 6.34-10.66 ps and inner_turn_spread 8.21-13 ps
+       with the sensor read; 0.01-0.02 and 0.02-0.05 ps with it shorted.
+   * - R4.3
+     - not run
+     - open
+     - Later drawn-block work.
+   * - R4.4
+     - not run
+     - open
+     - Later drawn-block work.
+   * - R4.5
+     - README section 4, datasheet section 3
+     - closed
+     - Input range 0.47-1.3 V.
+   * - P4.1
+     - logic_bench and logic_reset (run G)
+     - closed for the logic; open on the transistors
+     - 0 failed checks, the summed identity exact on integer bit strings.
+       ``convert`` at tt, outside CI (trtol 1, 2026-12-25): mu 0.559513
+       against 0.559538 from the channel output with the frame's weights,
+       -0.0045% (-0.0010% with the residue). ``convert`` at slow and fast
+       and ``dsm`` have not run through (notes/psp-impact-nan.md).
+   * - P4.2
+     - chan, chopdrv, gain and cmrr rows at the moved edges (run G)
+     - closed at tt; open at slow and fast
+     - Every chopper edge 30-54 ns after the clock's fall; the channel's
+       rows met with them. adc_edge_gap 25.6 ns at tt (``convert``, outside
+       CI); not measured at slow and fast.
+   * - P4.3
+     - adc_ota_gain, adc_ota_margin (run G)
+     - open
+     - A0 95.33-96.83 dB, margin 90.7-92.3 deg at every corner, -40 and
+       125 C. adc_offset needs ``dsm``, which has not run through.
+   * - P4.4
+     - run G, ``doc/ci_cost.md``
+     - open
+     - 168.4 user CPU-minutes against 150 on this machine, which runs
+       the chan deck of commit 4ca7c26 in 392 s against about 252 s in the
+       170-minute run. The converter's benches stay outside CI.
+   * - P4.5
+     - not run
+     - open
+     - Taken into the plan of the drawn blocks and modes.
+
+Run G is the CI run of commit d0715ed (2026-12-25, clean clone, HOME
+unset, 8 cores).
+
 4. Not run
 ==========
 

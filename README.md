@@ -41,28 +41,34 @@ hand, and every bench simulates its extracted netlist.
 
 ## 3. Results
 
-The table below is `spec/table.md` of `signoff run` on commit 4ca7c26, run
-by `.ci/run` in a clean clone with HOME unset on 2026-12-24 (42.5 minutes on
-8 cores, 322 measurement tests passed). Both configurations ended in
-SIGNOFF PASS: every row of the channel was met (33 of 33), all three planted
-faults of the channel and the one of the core were caught, and
-signoff/pending is empty. The core is drawn, and every bench simulates its
-extracted netlist; the other blocks are schematics with estimated wire
+The table below is `spec/table.md` of `signoff run` on commit d0715ed, run
+by `.ci/run` in a clean clone with HOME unset on 2026-12-25 (27.7 minutes on
+8 cores, 168.4 user CPU-minutes, 456 measurement tests passed). Both
+configurations ended in SIGNOFF PASS: every row of signoff/tsia.toml was
+met (39 of 39), all three planted faults of the channel and the one of the
+core were caught, and signoff/pending holds only the converter's parts that
+run outside CI or are not built yet and two notes meant for the shared tool
+notes. The 168.4 CPU-minutes are over the budget of 150; the run's CPU by
+bench is in doc/ci_cost.md. The core is drawn, and every bench simulates
+its extracted netlist; the other blocks are schematics with estimated wire
 loads, which is why signoff's Status reads "on the schematic". The model
 bench's figures (gain error, chopped noise) come from the model, and the
 chopped noise is an estimate from .noise. The pre-trim offset is read at
 mid-code with the half element on, as the logic holds them during its wait.
-The datasheet (doc/datasheet.md, section 5) gives the same run as least,
+The converter's rows in this table are its OTA loop and its phase
+generator; its whole-chain and modulator rows run outside CI, and the one
+whole-chain run that has gone through (tt) is in the datasheet, section
+12.4. The datasheet (doc/datasheet.md, section 5) gives this run as least,
 typical and greatest values with their conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.838 | dB | slow temp=125 | 25.838 | 25.878 | met on the schematic |
-| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62551 | uV | fast sample 3 | 0.24349 | 0.62551 | met on the schematic |
+| Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.839 | dB | slow temp=125 | 25.839 | 25.879 | met on the schematic |
+| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62826 | uV | fast sample 3 | 0.24524 | 0.62826 | met on the schematic |
 | Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31496 | mV | fast sample 5 | 0.021448 | 0.31496 | met on the schematic |
 | Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.82262 | mV | tt sample 1 | 0.014235 | 1.5845 | measured on the schematic (stretch) |
 | Calibration completes after reset, whole circuit with its logic | at most 100 | 45.501 | us | tt sample 1 | 45.501 | 45.501 | met on the schematic |
-| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.73 | dB | fast sample 3 | 133.73 | 166.95 | met on the schematic |
+| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.7 | dB | fast sample 3 | 133.7 | 161.38 | met on the schematic |
 | White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 34.304 | nV/rtHz | slow temp=125 | 31.394 | 34.304 | met on the schematic |
 | Power from both supplies while chopping | at most 1.2 | 1.1091 | mW | tt | 1.1091 | 1.1091 | met on the schematic |
 | Chopped baseband noise, model estimate from .noise | at most 30 | 24.096 | nV/rtHz | fast | 20.035 | 24.096 | met on the schematic (stretch) |
@@ -72,27 +78,33 @@ typical and greatest values with their conditions.
 | Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 62.086 | deg | fast temp=-40 | 62.086 | 78.545 | met on the schematic |
 | Phase margin of the output common-mode feedback loop | at least 50 | 64.989 | deg | fast temp=125 | 64.989 | 72.036 | met on the schematic |
 | Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic |
-| Model gain against the transistors' gain at the same corner | at most 2 | 0.16571 | % | slow | 0.13137 | 0.16571 | met on the schematic |
+| Model gain against the transistors' gain at the same corner | at most 2 | 0.17376 | % | slow | 0.13712 | 0.17376 | met on the schematic |
 | Self-checking bench of the calibration logic around its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic: DRC, antenna and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner with a 5% derate | at least 0 | 797.95 | ns | tt | 797.95 | 797.95 | met |
-| Setup slack at the fast corner with a 5% derate | at least 0 | 799.01 | ns | tt | 799.01 | 799.01 | met |
-| Hold slack at the slow corner with a 5% derate | at least 0 | 0.3605 | ns | tt | 0.3605 | 0.3605 | met |
-| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1204 | ns | tt | 0.1204 | 0.1204 | met |
-| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic |
-| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.875 | met on the schematic |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 793.79 | ns | tt | 793.79 | 793.79 | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 797.26 | ns | tt | 797.26 | 797.26 | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.3172 | ns | tt | 0.3172 | 0.3172 | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.0982 | ns | tt | 0.0982 | 0.0982 | met |
+| Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.831 | dB | slow temp=125 | 25.831 | 25.879 | met on the schematic |
+| Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.873 | met on the schematic |
 | Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic |
 | Trim reach at code 63, input-referred correction (lowers the output) | at least 16 | 16.906 | mV | fast temp=-40 sample 1 | 16.906 | 18.851 | met on the schematic |
-| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 84.947 | dB | fast sample 4 | 84.947 | 129.94 | met on the schematic |
+| CMRR under mismatch from a 0.5 V step while reading the sensor | at least 80 | 84.721 | dB | fast sample 4 | 84.721 | 139.48 | met on the schematic |
 | Conveyor offset at 125 C with the code found by a search at -40 C | at most 1 | 0.27986 | mV | fast sample 5 | 0.00055737 | 0.27986 | met on the schematic |
 | Phase margin of the Z-copy drain tracking loops, the worse of the two | at least 50 | 80.563 | deg | fast temp=-40 | 80.563 | 82.791 | met on the schematic |
-| Largest skew between the inp and inn legs of the outer set at one edge | at most 20 | 10.65 | ps | fast | 5.91 | 10.65 | met on the schematic |
-| Largest skew between the legs of the inner set at one edge | at most 20 | 13.01 | ps | fast | 8.28 | 13.01 | met on the schematic |
+| Largest spread in switching time between the inp and inn legs of the outer set at one edge, one gate net, reading the sensor | at most 20 | 10.66 | ps | fast | 6.34 | 10.66 | met on the schematic |
+| Largest spread in switching time between the legs of the inner set at one edge, one gate net, reading the sensor | at most 20 | 13 | ps | fast | 8.21 | 13 | met on the schematic |
+| Baseline of outer_turn_spread: the same spread with the sensor shorted (sensor_k = 0) | at most 20 | 0.02 | ps | fast | 0.01 | 0.02 | met on the schematic |
+| Baseline of inner_turn_spread: the same spread with the sensor shorted (sensor_k = 0) | at most 20 | 0.05 | ps | slow | 0.02 | 0.05 | met on the schematic |
 | Non-overlap of the outer phases at the switch gates, input set and demodulator | at least 0 | 21.407 | ns | fast | 21.407 | 21.595 | met on the schematic |
 | Break-before-make of every set when cal falls or rises (short against outer set) | at least 0 | 0.18696 | ns | fast | 0.18696 | 0.47786 | met on the schematic |
 | Switch gate nets off their rail in calibration and in the four chopping phases | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bias's CTAT regulation loop | at least 50 | 79.068 | deg | fast temp=125 | 79.068 | 84.131 | met on the schematic |
+| Residual input offset read at the converter's 80 sampling instants over two outer periods, worst of the mismatch run | at most 20 | 0.00045847 | uV | fast sample 6 | 6.6348e-07 | 0.00045847 | met on the schematic |
+| Modulator OTA's DC gain with the first integrator's load | at least 86 | 95.332 | dB | fast temp=125 | 95.332 | 96.825 | met on the schematic |
+| Phase margin of the first integrator's loop, load kept, double injection | at least 60 | 90.703 | deg | fast temp=-40 | 90.703 | 92.299 | met on the schematic |
+| Least gap between the sampling and integrating phase families at the switch gates | at least 5 | 7.5661 | ns | fast | 7.5661 | 9.7003 | met on the schematic |
 
 The drawn core alone (`signoff/core.toml`, same run): zero DRC errors in the
 kit's deck (signoff ran no antenna rules on it), an LVS match, 31,286 um2,
@@ -218,16 +230,19 @@ what the package registries serve.
 ## 8. Status
 
 The channel is on transistors with the core drawn, extracted and simulated
-in every bench, and every row of the specification is met. The converter is
-built as a first cut on transistors: its leaves (dsmota, dsmnet, dsmclk,
-dsmbias, lvldown), the parents dsm.sp and tsia_adc.sp, the decimator and the
-logic top with its bench, reset test and stock flow. Its OTA loop and phase
-generator are judged in CI. Its whole-chain bench (`convert`) and
-modulator bench (`dsm`) run outside CI from benches/converter.toml (`make
-converter`), because one run takes 35-60 CPU-minutes and the modulator deck
-has stopped with a solver error (notes/convert-cost.md); their rows stand in
-`signoff/pending` with the converter's model, faults and drawing, which are
-not built yet. The review findings and the runs that close them are in
-`doc/design_review.rst`, the range crossings in `doc/crossings.md`, the CPU
-cost of CI by bench in `doc/ci_cost.md`, and design failures met on the way
+in every bench, and every row of the specification is met (section 3). The
+converter is built as a first cut on transistors: its leaves (dsmota,
+dsmnet, dsmclk, dsmbias, lvldown), the parents dsm.sp and tsia_adc.sp, the
+decimator and the logic top with its bench, reset test and stock flow. Its
+OTA loop and phase generator are judged in CI. Its whole-chain bench
+(`convert`) and modulator bench (`dsm`) run outside CI from
+benches/converter.toml (`make converter`): a convert run costs one to two
+CPU-hours, and the modulator decks stop with "timestep too small" at most
+corners (notes/psp-impact-nan.md). The one convert run that went through,
+at tt, read the sensor within 0.0045% of the channel output
+(doc/datasheet.md, 12.4). Their rows stand in `signoff/pending` with the
+converter's model, faults and drawing, which are not built yet. CI takes
+168.4 CPU-minutes against a budget of 150 (doc/ci_cost.md). The review
+findings and the runs that close them are in `doc/design_review.rst`, the
+range crossings in `doc/crossings.md`, and design failures met on the way
 in `notes/`.

@@ -23,6 +23,8 @@ at 111.5 us after 2160 s). With trtol 1 the slow corner took 1053 s to
 34.5 us, about 30 s a microsecond. The whole deck costs one to two
 CPU-hours at a corner (trtol 7 to 1; the channel's decks now take 4,
 notes/bench-xspice-trtol.md), against CI's 150 CPU-minutes for everything.
+The one run that went through, at tt with trtol 1, took 8402 user s
+(140 minutes, with other jobs on the machine) and read -0.0045%.
 
 Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
 the two benches and their rows run from benches/converter.toml outside CI

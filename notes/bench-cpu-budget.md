@@ -63,7 +63,7 @@ CI runs through in the run of commit 4a674a3.
 
 Result: the CI run of commit d0715ed (clean clone, 2026-12-25) took 168.4
 user CPU-minutes and 27.7 minutes on 8 cores, against the budget of 150;
-chan's 18 runs are 46% of it (doc/ci_cost.md). Still open: Part of the
+chan's 18 runs are 46% of it (doc/ci_cost.md). Still open; part of the
 overrun is this machine's pace (392 s for the chan deck that the
 170-minute run gave about 252 s); chan keeps two outer periods a window
 because its locked rows say so.

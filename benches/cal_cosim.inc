@@ -1,16 +1,18 @@
 * ============================================================================
 * cal_cosim.inc : calibration logic co-simulated through d_cosim
 * ============================================================================
-* Nets: clk, rst_n, recal and cmp_q in; cal, strobe, th, t5-t0 and done out,
-* each at vddd through a kit buffer. span_err stays on the digital node
+* Nets: rst_n, recal and cmp_q in; cal, strobe, th, t5-t0 and done out,
+* each at vddd through a kit buffer. The clock enters as the digital node
+* cosim_clk, which the deck drives: whole.inc from a digital oscillator, the
+* test decks through a bridge of their own. span_err stays on the digital node
 * cosim_span: a buffer here would take mismatch draws ahead of the channel's
 * and move every sample of the whole-circuit benches.
 
 * ---- Inputs ------------------------------------------------------------------
 * recal stays low unless the deck drives it.
 rcosim_recal  recal  0  1meg
-acosim_in   [clk rst_n recal cmp_q]
-+           [cosim_clk cosim_rst_n cosim_recal cosim_cmp_q]         cosim_adc
+acosim_in   [rst_n recal cmp_q]
++           [cosim_rst_n cosim_recal cosim_cmp_q]                   cosim_adc
 
 * ---- Logic -------------------------------------------------------------------
 acosim_rtl  [cosim_clk cosim_rst_n cosim_recal cosim_cmp_q]
@@ -45,6 +47,10 @@ xcosim_done    done    cosim_a_done    vddd  0  sg13g2_buf_1
 .model cosim_rtl d_cosim    (simulation = "ivlng"
 +                            sim_args   = ["$ROOT/build/tsia_cal.vvp"]
 +                            delay      = 100p)
+* 1 ns ramps into the buffers: with the clock on a digital node no analog
+* breakpoint comes before an output edge, and with 200 ps ramps chan and
+* func at fast stopped at the first strobe (44.5 us, "timestep too small",
+* notes/bench-cpu-budget.md).
 .model cosim_dac dac_bridge (out_low    = 0         out_high   = {vddd}
 +                            out_undef  = {vddd/2}
-+                            t_rise     = 200p      t_fall     = 200p)
++                            t_rise     = 1n        t_fall     = 1n)

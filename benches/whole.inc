@@ -5,17 +5,26 @@
 * including this file.
 
 * ---- Solver -------------------------------------------------------------------
-* The default solver. KLU ran chan 7% faster, but chan at tt, mismatch sample
-* 1, then stopped at 0.2 ns ("timestep too small", trouble with an rppd's
-* thermal node), which the default solver runs through
-* (notes/bench-cpu-budget.md).
+* KLU. With the analog clock and trtol 1 it stopped chan at tt, mismatch
+* sample 1, at 0.2 ns; with the digital clock below and xtrtol 4 all 18 chan
+* runs and func at the three corners ran through, chan 8% faster than on the
+* default solver (notes/bench-cpu-budget.md).
+.options klu
 
 * ---- Supplies, ramped 0-10 us ------------------------------------------------
 vvdd   vdd  0 pwl(0 0 10u {vdd})
 vvddd  vddd 0 pwl(0 0 10u {vddd})
 
 * ---- Clock and reset -----------------------------------------------------------
-vclk   clk   0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+* The channel takes no clock: only the logic does, so the clock is a digital
+* oscillator on the logic's input node. Its edges fall where the former 1 ns
+* analog ramps from 0.5 us crossed vddd/2 and passed the bridge (0.5005 us
+* + k 0.5 us; init_phase -0.18 deg of 1 us), without the analog breakpoints
+* that took 18% of chan's time to 100 us at tt (notes/bench-cpu-budget.md).
+vclkc  clkc  0 0
+aclk   clkc  cosim_clk  cosim_clock
+.model cosim_clock d_osc (cntl_array = [-1 1]  freq_array = [1e6 1e6]
++                         duty_cycle = 0.5     init_phase = -0.18)
 vrst   rst_n 0 pwl(0 0 12u 0 12.001u {vddd})
 
 * ---- Sensor, phases, logic -----------------------------------------------------

@@ -15,7 +15,9 @@ Every simulation or tool run that signoff starts leaves its command line
 others) beside its log (NAME.log, written to its end). A run's time is the
 interval between the two files' modification times: wall time, which for a
 one-thread run on a machine with a free core is its CPU time, and more
-where the machine's cores are all busy. Runs are grouped by the folder that
+where the machine's cores are all busy. A run whose folder of the same
+name holds runs of its own (a fault's rerun of its bench) is not counted,
+since its time is theirs. Runs are grouped by the folder that
 holds their folder (configuration, fault, bench). What the run folders
 do not hold (the measurement tests, layout, extraction, signoff's own work)
 is the total less their sum. A folder with a command line and no log, no
@@ -41,6 +43,10 @@ def runs(build):
         log = cmd.with_name(cmd.name[:-len(".cmd")])
         if not log.is_file():
             raise CostError(f"{cmd.parent}: a command line and no log")
+        nested = cmd.with_name(cmd.name[:-len(".log.cmd")])
+        if nested.is_dir() and any(nested.rglob("*.log.cmd")):
+            # a fault's run: its time is that of the runs in its folder
+            continue
         seconds = os.stat(log).st_mtime - os.stat(cmd).st_mtime
         if seconds < 0:
             raise CostError(f"{cmd.parent}: the log is older than the command line")

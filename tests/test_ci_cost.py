@@ -37,6 +37,18 @@ def test_groups_sum_and_order(tmp_path):
     assert lines[5].endswith("| | 3.0 | 30.0% |")
 
 
+def test_fault_wrapper_counts_once(tmp_path):
+    # a fault's run.log spans the bench runs in its run/ folder
+    fault = make_run(tmp_path, "tsia/faults", "ro_count", 300)
+    make_run(fault / "run" / "spec" / "model", "", "tt", 100)
+    make_run(fault / "run" / "spec" / "model", "", "slow", 200)
+    make_run(tmp_path, "tsia/faults", "trial_bit_level", 6, stem="patch")
+    lines = ci_cost.table(ci_cost.runs(tmp_path), 10.0)
+    assert lines[2] == "| tsia/faults/ro_count/run/spec/model | 2 | 5.0 | 50.0% |"
+    assert lines[3] == "| tsia/faults | 1 | 0.1 | 1.0% |"
+    assert lines[4] == "| all run folders | 3 | 5.1 | 51.0% |"
+
+
 def test_command_benches_count(tmp_path):
     make_run(tmp_path, "tsia/spec/model", "slow", 180, stem="command")
     make_run(tmp_path, "tsia/spec/chan", "tt", 60)

@@ -15,6 +15,8 @@ vrst   rst_n  0  pwl(0 0 4u 0 4.001u {vddd} 6u {vddd} 6.001u 0)
 vrec   recal  0  pwl(0 0 6u 0 6.001u {vddd} 8u {vddd} 8.001u 0)
 vcmp   cmp_q  0  pwl(0 0 8u 0 8.001u {vddd} 10u {vddd} 10.001u 0)
 
+* the include takes the clock as the digital node cosim_clk
+aclk_in  [clk] [cosim_clk]  cosim_adc
 .include $ROOT/benches/cal_cosim.inc
 
 * span_err from the digital node that the include leaves unbridged

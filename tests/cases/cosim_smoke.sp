@@ -34,6 +34,8 @@ bcmp   cmp_raw  0  v = time < 44u ? v(garbage) :
 rcmp   cmp_raw  cmp_q  10k
 ccmp   cmp_q    0      1p
 
+* the include takes the clock as the digital node cosim_clk
+aclk_in  [clk] [cosim_clk]  cosim_adc
 .include $ROOT/benches/cal_cosim.inc
 
 * span_err from the digital node that the include leaves unbridged

@@ -67,3 +67,33 @@ chan's 18 runs are 46% of it (doc/ci_cost.md). Still open; part of the
 overrun is this machine's pace (392 s for the chan deck that the
 170-minute run gave about 252 s); chan keeps two outer periods a window
 because its locked rows say so.
+
+Third round, 2026-12-25, on the same machine, which ran the chan deck of
+commit bbae7d8 at tt, nominal, in 257 user s with four other jobs beside
+it (the 392 s above were taken on a loaded machine; the CI run's 18 chan
+runs took 258 s each):
+
+| change | runs | result |
+|---|---|---|
+| chan's clock a digital oscillator on the logic's input (no analog breakpoints at its edges) | chan cut to 100 us, tt | 109.9 to 90.4 user s; with the clock stopped after 62 us instead, 99.0 s |
+| the same, bridges 200 ps as before | chan and func, 3 corners, 6 samples | all 6 chan runs and func at fast stopped at 44.5006 us, the first strobe |
+| the same with 1 ns ramps on the logic's output bridges | chan and func, 3 corners, 6 samples | all 21 ran through, 212 s a chan run with 7 runs side by side |
+| and KLU in whole.inc | chan and func, 3 corners, 6 samples | all 21 ran through, about 195 s a chan run with 7 runs side by side |
+| a looser charge tolerance, 1e-13 or 1e-12 | every transient bench | runs stopped at every setting tried (notes/bench-charge-tolerance.md) |
+
+The figures of the last set: vos_res 0.279-0.535 uV at tt, 0.264-0.409 at
+slow, 0.269-0.628 at fast (the CI run of d0715ed: 0.245-0.508,
+0.257-0.444, 0.281-0.628), t_cal 45.501 us, func 25.867, 25.846 and
+25.850 dB and 1.1091 mW at tt. A chan run is 25% cheaper than in the CI
+run of d0715ed.
+
+A profile of one chan run at tt (21,940 accepted time points, 73,529
+Newton iterations, 217 user s, 82% of it the devices' load): in the
+chopping windows 1,935 of every 3,668 points are steps of the 20 ns
+largest step, so half of the points are that floor, which the windows'
+figures need (the first round above).
+
+Not reached: today's benches at 120 CPU-minutes, which would leave room
+for the converter's; the converter's whole chain costs one to two
+CPU-hours a corner (notes/convert-cost.md).
+

@@ -26,6 +26,32 @@ notes/bench-xspice-trtol.md), against CI's 150 CPU-minutes for everything.
 The one run that went through, at tt with trtol 1, took 8402 user s
 (140 minutes, with other jobs on the machine) and read -0.0045%.
 
+Profile, 2026-12-25: a 15 us cut of the convert deck at tt (supply ramp,
+the modulator clocked from about 6 us), one thread, `rusage all`: 42,204
+Newton iterations, 8,765 accepted and 3,495 rejected time points, 212 user
+s, of which the devices' load took 85%, 4.2 ms an iteration. A clock
+cycle takes about 850 accepted points, about 390 of them in the 60 ns after
+each of its two edges, where the level shifter, the phases and the
+comparator switch in turn. The same cut with one setting changed:
+
+| setting | user s | accepted points | ran to 15 us |
+|---|---|---|---|
+| as committed (xtrtol 4, KLU, 20 ns largest step) | 212 | 8,765 | yes |
+| xtrtol 7 | 185 | 7,335 | yes |
+| method=trap | 175 | 6,453 | yes |
+| chgtol 1e-13 | 144 | 4,870 | yes |
+| chgtol 1e-13, 5 ns largest step | 38 | 1,532 | no, 6.02 us |
+| chgtol 1e-12, 1e-11, or 1e-13 with xtrtol 7 | 7-16 | | no, 2.74 us |
+| reltol 3e-4 | 17 | | no, 2.28 us |
+| abstol 1e-10 | 208 | 8,746 | yes |
+| 100 ps clock edges | 213 | 8,893 | yes |
+| default solver in place of KLU | 248 | 8,765 | yes |
+
+The whole decks with chgtol 1e-13 stopped at 58.5 us at tt (after 672 user
+s, about 11.5 s a microsecond), 3.10 us at slow and 36.5 us at fast
+(notes/bench-charge-tolerance.md). None of the settings brings a frame of
+160 cycles near the CPU that CI has left beside the channel's benches.
+
 Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
 the two benches and their rows run from benches/converter.toml outside CI
 (`make converter`) and stand in signoff/pending; the OTA's loop and the

@@ -48,6 +48,19 @@ commit 4a674a3 (trouble with node inp, its first free node), where trtol 1
 had run every CI run through before the chopper edges moved; with trtol 1
 tt sample 6 stopped at 147.03 us (notes/bench-xspice-trtol.md).
 
+More of the same, 2026-12-25: every setting that lets the solver take
+longer steps moves the stops earlier (notes/bench-charge-tolerance.md).
+The slow convert deck with chgtol 1e-13 stopped at 3.10 us on the first
+20 ns step after a clock edge's breakpoint; with a largest step of 1, 2
+or 5 ns it ran past 6 us, so a long step across a flip is what starts the
+trap, but the 5 ns deck then stopped at 6.02 us at tt, where the
+modulator's clock starts. In the channel's decks with the logic, a digital
+clock (no analog breakpoint at the clock's edges) stopped chan and func at
+fast at 44.5006 us, the first strobe, until the logic's output bridges got
+1 ns ramps. itl4 5 or 30, gmin 1e-10, and the default solver in place of
+KLU left the slow stop at 3.10228 us unchanged; cshunt 1e-16 moved it to
+5.48 us, method=trap to 3.44 us, and maxord 1 stopped at 0.2 ns.
+
 Fix: none in the project. The kit's model and ngspice are not the
 project's to change, and switching impact ionization off in a bench would
 change the transistors that the rows judge. The decks keep reltol 1e-4 and

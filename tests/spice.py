@@ -6,7 +6,9 @@
 A deck names the project's root as $ROOT, as the benches do under signoff;
 it is replaced here before ngspice runs. Every printed line of the form
 "name = number" is a figure. An ngspice error, a missing deck or a deck that
-prints no figure raises, so a broken case can never pass.
+prints no figure raises, so a broken case can never pass; so does a run
+that is still going after its time-out, which ngspice has been seen to do
+with d_cosim and a missing image (notes/logic-cosim-missing-image.md).
 """
 import os
 import re
@@ -37,8 +39,11 @@ def run_deck(name, replace=None, timeout=120):
         deck = Path(work) / path.name
         deck.write_text(text)
         env = dict(os.environ, HOME=work)
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, env=env,
-                              capture_output=True, text=True, timeout=timeout)
+        try:
+            proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, env=env,
+                                  capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{name}: ngspice ran past {timeout} s") from None
     log = proc.stdout + proc.stderr
     if proc.returncode != 0:
         raise SpiceError(f"{name}: ngspice exit {proc.returncode}\n{log[-2000:]}")

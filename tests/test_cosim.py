@@ -122,6 +122,14 @@ def test_missing_image(scratch):
         smoke(scratch, scratch / "absent.vvp", 21.6)
 
 
+def test_run_past_its_time_out_fails(scratch, image):
+    # a run still going at its time-out is a failure, never a pass
+    replace = {"$ROOT/benches/cal_cosim.inc": str(include_for(scratch, image)),
+               "$PDK_ROOT": PDK_ROOT}
+    with pytest.raises(SpiceError, match="ran past 0.5 s"):
+        run_deck("cosim_smoke.sp", replace, timeout=0.5)
+
+
 def test_garbled_image(scratch):
     garbled = scratch / "garbled.vvp"
     garbled.write_text("#! /usr/local/bin/vvp\n:ivl_version \"13.0\";\nthis is no netlist\n")
@@ -203,6 +211,8 @@ def test_logic_reset_search_and_first_frame(scratch, logic_image):
 
 
 def test_logic_missing_image(scratch):
-    # the outputs never move, so the timing measures fail first
-    with pytest.raises(SpiceError, match="t_conv"):
+    # the outputs never move, so the timing measures fail first; in 1 of 12
+    # runs side by side ngspice instead waited for the Icarus process that
+    # never started (notes/logic-cosim-missing-image.md): a failure too
+    with pytest.raises(SpiceError, match="t_conv|ran past"):
         logic_case(scratch, "cosim_logic_smoke.sp", scratch / "absent.vvp")

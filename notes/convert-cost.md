@@ -52,6 +52,13 @@ s, about 11.5 s a microsecond), 3.10 us at slow and 36.5 us at fast
 (notes/bench-charge-tolerance.md). None of the settings brings a frame of
 160 cycles near the CPU that CI has left beside the channel's benches.
 
+Tried outside the project's files, 2026-12-25: the modulator's clock gated
+by done through the kit's latch gate (sg13g2_lgcp_1) in a copy of
+tsia_adc.sp, so that the modulator idles in p2 through calibration. The
+chain then cost about 3 CPU-s a microsecond before done, and the deck
+stopped at 36.5 us at tt ("timestep too small" at vbg) with the modulator
+idle, so the gate is no cure for the stops; not taken into the design.
+
 Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
 the two benches and their rows run from benches/converter.toml outside CI
 (`make converter`) and stand in signoff/pending; the OTA's loop and the

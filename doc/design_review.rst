@@ -383,8 +383,10 @@ their commit; all are of 2026-12-24.
      - 0 failed checks, the summed identity exact on integer bit strings.
        ``convert`` at tt, outside CI (trtol 1, 2026-12-25): mu 0.559513
        against 0.559538 from the channel output with the frame's weights,
-       -0.0045% (-0.0010% with the residue). ``convert`` at slow and fast
-       and ``dsm`` have not run through (notes/psp-impact-nan.md).
+       -0.0045% (-0.0010% with the residue); with the committed xtrtol 4
+       (5106 user s, 2026-12-25) the same result 7117 and -0.0045%.
+       ``convert`` at slow (34.5 us) and fast (153.5 us) and ``dsm`` have
+       not run through (notes/psp-impact-nan.md).
    * - P4.2
      - chan, chopdrv, gain and cmrr rows at the moved edges (run G)
      - closed at tt; open at slow and fast
@@ -397,18 +399,21 @@ their commit; all are of 2026-12-24.
      - A0 95.33-96.83 dB, margin 90.7-92.3 deg at every corner, -40 and
        125 C. adc_offset needs ``dsm``, which has not run through.
    * - P4.4
-     - run G, ``doc/ci_cost.md``
-     - open
-     - 168.4 user CPU-minutes against 150 on this machine, which runs
-       the chan deck of commit 4ca7c26 in 392 s against about 252 s in the
-       170-minute run. The converter's benches stay outside CI.
+     - run H, ``doc/ci_cost.md``
+     - open for the converter
+     - 119.9 user CPU-minutes against 150 (the channel's benches were
+       given 120); chan 25% cheaper a run from its digital clock, 1 ns
+       output bridges and KLU, the rest the machine's pace (cmrr_sig,
+       unchanged, 27% faster than in run G). A convert run costs 85
+       CPU-minutes at tt, so the converter's benches stay outside CI.
    * - P4.5
      - not run
      - open
      - Taken into the plan of the drawn blocks and modes.
 
 Run G is the CI run of commit d0715ed (2026-12-25, clean clone, HOME
-unset, 8 cores).
+unset, 8 cores). Run H is the CI run of commit 2a5152a (2026-12-25, clean
+clone, HOME unset, 8 cores, nothing else running beside it).
 
 4. Not run
 ==========

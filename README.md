@@ -41,34 +41,40 @@ hand, and every bench simulates its extracted netlist.
 
 ## 3. Results
 
-The table below is `spec/table.md` of `signoff run` on commit d0715ed, run
-by `.ci/run` in a clean clone with HOME unset on 2026-12-25 (27.7 minutes on
-8 cores, 168.4 user CPU-minutes, 456 measurement tests passed). Both
-configurations ended in SIGNOFF PASS: every row of signoff/tsia.toml was
-met (39 of 39), all three planted faults of the channel and the one of the
-core were caught, and signoff/pending holds only the converter's parts that
-run outside CI or are not built yet and two notes meant for the shared tool
-notes. The 168.4 CPU-minutes are over the budget of 150; the run's CPU by
-bench is in doc/ci_cost.md. The core is drawn, and every bench simulates
-its extracted netlist; the other blocks are schematics with estimated wire
-loads, which is why signoff's Status reads "on the schematic". The model
-bench's figures (gain error, chopped noise) come from the model, and the
-chopped noise is an estimate from .noise. The pre-trim offset is read at
-mid-code with the half element on, as the logic holds them during its wait.
-The converter's rows in this table are its OTA loop and its phase
-generator; its whole-chain and modulator rows run outside CI, and the one
-whole-chain run that has gone through (tt) is in the datasheet, section
-12.4. The datasheet (doc/datasheet.md, section 5) gives this run as least,
-typical and greatest values with their conditions.
+The table below is `spec/table.md` of `signoff run` on commit 2a5152a, run
+by `.ci/run` in a clean clone with HOME unset on 2026-12-25 (22.0 minutes on
+8 cores, 119.9 user CPU-minutes, 458 measurement tests passed). Both
+configurations ended in SIGNOFF PASS: every row of signoff/tsia.toml was met
+(39 of 39), all three planted faults of the channel and the one of the core
+were caught, and signoff/pending holds only the converter's parts that run
+outside CI or are not built yet, a note on a locked row's wording and two
+notes meant for the shared tool notes; its row for the CI budget was removed
+after the run, whose 119.9 CPU-minutes meet the 120 that the channel's
+benches were given. The 119.9 CPU-minutes are inside the budget of 150;
+cmrr_sig, whose deck did not change, ran 27% faster a run than in the CI run
+of d0715ed (168.4 CPU-minutes), so part of the drop is the machine's pace
+and part the channel decks' digital clock and solver
+(notes/bench-cpu-budget.md). The run's CPU by bench is in doc/ci_cost.md.
+The core is drawn, and every bench simulates its extracted netlist; the
+other blocks are schematics with estimated wire loads, which is why
+signoff's Status reads "on the schematic". The model bench's figures (gain
+error, chopped noise) come from the model, and the chopped noise is an
+estimate from .noise. The pre-trim offset is read at mid-code with the half
+element on, as the logic holds them during its wait. The converter's rows in
+this table are its OTA loop and its phase generator; its whole-chain and
+modulator rows run outside CI, and the whole-chain runs that have gone
+through (tt) are in the datasheet, section 12.4. The datasheet
+(doc/datasheet.md, section 5) gives this run as least, typical and greatest
+values with their conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain, chopped, reading the sensor (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.839 | dB | slow temp=125 | 25.839 | 25.879 | met on the schematic |
-| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62826 | uV | fast sample 3 | 0.24524 | 0.62826 | met on the schematic |
+| Residual input offset after trim, chopped, averaged over two outer periods, worst of the mismatch run | at most 20 | 0.62757 | uV | fast sample 3 | 0.26407 | 0.62757 | met on the schematic |
 | Conveyor input offset with the choppers held, after calibration, worst of the mismatch run | at most 1 | 0.31496 | mV | fast sample 5 | 0.021448 | 0.31496 | met on the schematic |
 | Conveyor input offset with the choppers held, before trim (reported beside the calibrated figure) | no limit | 0.82262 | mV | tt sample 1 | 0.014235 | 1.5845 | measured on the schematic (stretch) |
-| Calibration completes after reset, whole circuit with its logic | at most 100 | 45.501 | us | tt sample 1 | 45.501 | 45.501 | met on the schematic |
-| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.7 | dB | fast sample 3 | 133.7 | 161.38 | met on the schematic |
+| Calibration completes after reset, whole circuit with its logic | at most 100 | 45.501 | us | slow sample 1 | 45.501 | 45.501 | met on the schematic |
+| CMRR under mismatch, 0.5 V common-mode step in transient, averaged over two outer periods | at least 80 | 133.74 | dB | fast sample 3 | 133.74 | 165.41 | met on the schematic |
 | White input noise at 10 kHz and 125 C with the sensor's source resistance, .noise, choppers held | at most 45 | 34.304 | nV/rtHz | slow temp=125 | 31.394 | 34.304 | met on the schematic |
 | Power from both supplies while chopping | at most 1.2 | 1.1091 | mW | tt | 1.1091 | 1.1091 | met on the schematic |
 | Chopped baseband noise, model estimate from .noise | at most 30 | 24.096 | nV/rtHz | fast | 20.035 | 24.096 | met on the schematic (stretch) |
@@ -101,7 +107,7 @@ typical and greatest values with their conditions.
 | Break-before-make of every set when cal falls or rises (short against outer set) | at least 0 | 0.18696 | ns | fast | 0.18696 | 0.47786 | met on the schematic |
 | Switch gate nets off their rail in calibration and in the four chopping phases | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bias's CTAT regulation loop | at least 50 | 79.068 | deg | fast temp=125 | 79.068 | 84.131 | met on the schematic |
-| Residual input offset read at the converter's 80 sampling instants over two outer periods, worst of the mismatch run | at most 20 | 0.00045847 | uV | fast sample 6 | 6.6348e-07 | 0.00045847 | met on the schematic |
+| Residual input offset read at the converter's 80 sampling instants over two outer periods, worst of the mismatch run | at most 20 | 0.00046112 | uV | fast sample 6 | 6.6348e-07 | 0.00046112 | met on the schematic |
 | Modulator OTA's DC gain with the first integrator's load | at least 86 | 95.332 | dB | fast temp=125 | 95.332 | 96.825 | met on the schematic |
 | Phase margin of the first integrator's loop, load kept, double injection | at least 60 | 90.703 | deg | fast temp=-40 | 90.703 | 92.299 | met on the schematic |
 | Least gap between the sampling and integrating phase families at the switch gates | at least 5 | 7.5661 | ns | fast | 7.5661 | 9.7003 | met on the schematic |
@@ -236,13 +242,14 @@ dsmnet, dsmclk, dsmbias, lvldown), the parents dsm.sp and tsia_adc.sp, the
 decimator and the logic top with its bench, reset test and stock flow. Its
 OTA loop and phase generator are judged in CI. Its whole-chain bench
 (`convert`) and modulator bench (`dsm`) run outside CI from
-benches/converter.toml (`make converter`): a convert run costs one to two
-CPU-hours, and the modulator decks stop with "timestep too small" at most
-corners (notes/psp-impact-nan.md). The one convert run that went through,
-at tt, read the sensor within 0.0045% of the channel output
-(doc/datasheet.md, 12.4). Their rows stand in `signoff/pending` with the
-converter's model, faults and drawing, which are not built yet. CI takes
-168.4 CPU-minutes against a budget of 150 (doc/ci_cost.md). The review
-findings and the runs that close them are in `doc/design_review.rst`, the
-range crossings in `doc/crossings.md`, and design failures met on the way
-in `notes/`.
+benches/converter.toml (`make converter`): a convert run costs 85
+CPU-minutes at tt with the committed settings, and the modulator decks stop
+with "timestep too small" at most corners (notes/psp-impact-nan.md). Both
+convert runs that went through, at tt, read the sensor within 0.0045% of the
+channel output (doc/datasheet.md, 12.4). Their rows stand in
+`signoff/pending` with the converter's model, faults and drawing, which are
+not built yet. CI takes 119.9 CPU-minutes against a budget of 150
+(doc/ci_cost.md); with a convert run at tt it would take about 205. The
+review findings and the runs that close them are in `doc/design_review.rst`,
+the range crossings in `doc/crossings.md`, and design failures met on the
+way in `notes/`.

@@ -93,7 +93,11 @@ chopping windows 1,935 of every 3,668 points are steps of the 20 ns
 largest step, so half of the points are that floor, which the windows'
 figures need (the first round above).
 
-Not reached: today's benches at 120 CPU-minutes, which would leave room
-for the converter's; the converter's whole chain costs one to two
-CPU-hours a corner (notes/convert-cost.md).
-
+Result: the CI run of commit 2a5152a (clean clone, 2026-12-25, nothing
+else on the machine) took 119.9 user CPU-minutes and 22.0 minutes on 8
+cores: chan 50.7 minutes for 18 runs (169 s a run against 258 s in the run
+of d0715ed), cmrr_sig 19.1 (64 s a run against 87 s with an unchanged
+deck), trim_drift 9.1 (doc/ci_cost.md). Part of the drop is the machine's
+pace on the day, as cmrr_sig shows; the same commit on a slower day may take
+more. A convert run at tt (85 CPU-minutes with the committed settings,
+notes/convert-cost.md) does not fit beside it.

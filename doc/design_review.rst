@@ -401,8 +401,8 @@ their commit; all are of 2026-12-24.
    * - P4.4
      - run H, ``doc/ci_cost.md``
      - open for the converter
-     - 119.9 user CPU-minutes against 150 (the channel's benches were
-       given 120); chan 25% cheaper a run from its digital clock, 1 ns
+     - 119.9 user CPU-minutes against 150, within the 120 that leave the
+       converter a share; chan 25% cheaper a run from its digital clock, 1 ns
        output bridges and KLU, the rest the machine's pace (cmrr_sig,
        unchanged, 27% faster than in run G). A convert run costs 85
        CPU-minutes at tt, so the converter's benches stay outside CI.

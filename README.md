@@ -49,11 +49,11 @@ configurations ended in SIGNOFF PASS: every row of signoff/tsia.toml was met
 were caught, and signoff/pending holds only the converter's parts that run
 outside CI or are not built yet, a note on a locked row's wording and two
 notes meant for the shared tool notes; its row for the CI budget was removed
-after the run, whose 119.9 CPU-minutes meet the 120 that the channel's
-benches were given. The 119.9 CPU-minutes are inside the budget of 150;
-cmrr_sig, whose deck did not change, ran 27% faster a run than in the CI run
-of d0715ed (168.4 CPU-minutes), so part of the drop is the machine's pace
-and part the channel decks' digital clock and solver
+after the run, whose 119.9 CPU-minutes are within the 120 that leave the
+converter's benches a share of the 150. The 119.9 CPU-minutes are inside the
+budget of 150; cmrr_sig, whose deck did not change, ran 27% faster a run
+than in the CI run of d0715ed (168.4 CPU-minutes), so part of the drop is
+the machine's pace and part the channel decks' digital clock and solver
 (notes/bench-cpu-budget.md). The run's CPU by bench is in doc/ci_cost.md.
 The core is drawn, and every bench simulates its extracted netlist; the
 other blocks are schematics with estimated wire loads, which is why

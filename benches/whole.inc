@@ -7,8 +7,8 @@
 * ---- Solver -------------------------------------------------------------------
 * KLU. With the analog clock and trtol 1 it stopped chan at tt, mismatch
 * sample 1, at 0.2 ns; with the digital clock below and xtrtol 4 all 18 chan
-* runs and func at the three corners ran through, chan 8% faster than on the
-* default solver (notes/bench-cpu-budget.md).
+* runs and func at the three corners ran through, chan about 8% faster than
+* on the default solver (notes/bench-cpu-budget.md).
 .options klu
 
 * ---- Supplies, ramped 0-10 us ------------------------------------------------

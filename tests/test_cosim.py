@@ -45,9 +45,9 @@ def include_for(scratch, target):
     return copy
 
 
-def run_case(name, include, extra=None):
+def run_case(name, include, extra=None, **kwargs):
     replace = {"$ROOT/benches/cal_cosim.inc": str(include), "$PDK_ROOT": PDK_ROOT}
-    return run_deck(name, replace | (extra or {}))
+    return run_deck(name, replace | (extra or {}), **kwargs)
 
 
 def smoke(scratch, target, offset_lsb, recal_us=None):
@@ -124,10 +124,8 @@ def test_missing_image(scratch):
 
 def test_run_past_its_time_out_fails(scratch, image):
     # a run still going at its time-out is a failure, never a pass
-    replace = {"$ROOT/benches/cal_cosim.inc": str(include_for(scratch, image)),
-               "$PDK_ROOT": PDK_ROOT}
     with pytest.raises(SpiceError, match="ran past 0.5 s"):
-        run_deck("cosim_smoke.sp", replace, timeout=0.5)
+        run_case("cosim_smoke.sp", include_for(scratch, image), timeout=0.5)
 
 
 def test_garbled_image(scratch):

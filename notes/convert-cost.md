@@ -59,6 +59,24 @@ chain then cost about 3 CPU-s a microsecond before done, and the deck
 stopped at 36.5 us at tt ("timestep too small" at vbg) with the modulator
 idle, so the gate is no cure for the stops; not taken into the design.
 
+Where a cycle goes, 2026-12-25: the convert deck as committed, cut to
+16 us at tt, one thread, `save all` and `rusage all`: 188 user s, 46,476
+Newton iterations, 9,671 accepted and 3,864 rejected points, 153.9 s of
+device load (3.3 ms an iteration). From 12 to 16 us (four cycles after
+reset) 3,453 accepted points, 863 a cycle: 0-30 ns after the rising clk
+edge about 360 a cycle, 0-30 ns after the falling edge about 380, the
+other 940 ns about 120. Taking at each point the node that moved most,
+the points spread over some 30 nodes of the clock's level shifter, the
+enable NANDs, p1/p2 and their complements, the bit latch, the
+comparator's latch and its input pair's drains (dip and din, 65 points a
+cycle, the largest) and the OTAs' folding nodes; no one node holds more
+than 5% of them. ngspice's OSDI load evaluates every device at every
+iteration (no bypass), so the channel's 516 transistors cost as much in
+the frame as when they move. At about 20 CPU-s a cycle the frame of 160
+alone costs about 53 CPU-minutes, more than the 30 that CI has left
+beside the channel's benches; with the modulator idle before the frame
+(3 CPU-s a microsecond, above) the deck would still cost about 57.
+
 Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
 the two benches and their rows run from benches/converter.toml outside CI
 (`make converter`) and stand in signoff/pending; the OTA's loop and the

@@ -75,7 +75,8 @@ iteration (no bypass), so the channel's 516 transistors cost as much in
 the frame as when they move. At about 20 CPU-s a cycle the frame of 160
 alone costs about 53 CPU-minutes, more than the 30 that CI has left
 beside the channel's benches; with the modulator idle before the frame
-(3 CPU-s a microsecond, above) the deck would still cost about 57.
+(3 CPU-s a microsecond, above) the deck would still cost about 57
+(estimated from the two rates, not run).
 
 Fix, partial: the phase generator lost its lag stages (-40% a microsecond);
 the two benches and their rows run from benches/converter.toml outside CI

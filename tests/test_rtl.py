@@ -14,6 +14,7 @@ RTL = ROOT / "rtl" / "tsia_cal.sv"
 DEC = ROOT / "rtl" / "tsia_dec.sv"
 TOP = ROOT / "rtl" / "tsia_logic.sv"
 FAULT = ROOT / "tests" / "faults" / "trial_bit_level.patch"
+DEC_FAULT = ROOT / "tests" / "faults" / "dec_last_bit.patch"
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 
 
@@ -84,6 +85,17 @@ def test_fault_patch(tmp_path):
                                    *sources(cal=tmp_path / "rtl" / "tsia_cal.sv"))
     assert code == 0
     assert figures["failures"] > 100
+
+
+def test_decimator_fault_patch(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "tsia_dec.sv").write_text(DEC.read_text())
+    subprocess.run(["patch", "-p1", "-i", str(DEC_FAULT)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    code, figures, _ = run_benches(tmp_path, "--quick", "dec", "--only", "logic",
+                                   *sources(dec=tmp_path / "rtl" / "tsia_dec.sv"))
+    assert code == 0
+    assert figures["failures"] > 0
 
 
 # One slip each; every one must cost at least one failed check.

@@ -65,7 +65,10 @@ def parse(text):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable value: '{line.strip()}'") from None
     return values
 
 

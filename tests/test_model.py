@@ -227,6 +227,13 @@ def test_need_refuses_missing_and_nan():
         bench.need({"a": float("nan")}, "a")
 
 
+def test_garbled_value_fails():
+    # the figure pattern takes digits, dots and exponents; "2.18.8" is none
+    assert bench.parse("a = 2.18\n") == {"a": 2.18}
+    with pytest.raises(bench.BenchError, match="2.18.8"):
+        bench.parse("a = 2.18.8\n")
+
+
 @pytest.mark.parametrize("name", ["model_noise_garbled.txt", "model_noise_short.txt",
                                   "model_noise_columns.txt", "model_noise_missing.txt"])
 def test_bad_spectrum_fails(name):

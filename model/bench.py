@@ -4,9 +4,10 @@
 """Command bench `model` of signoff/tsia.toml.
 
 At the corner that signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_TEMP, SIGNOFF_VDD) it writes four decks into SIGNOFF_DIR, runs each
+SIGNOFF_TEMP, SIGNOFF_VDD) it writes five decks into SIGNOFF_DIR, runs each
 in ngspice (batch, one thread), fills the model's parameters from the block
-runs, runs the transistor gain (benches/gain.sp) beside it, and prints the
+runs (Ri and the Ro halves among them, from the conveyor's own netlist),
+runs the transistor gain (benches/gain.sp) beside it, and prints the
 model's figures. Any failed run, error line or missing value exits 1.
 
     python3 model/bench.py            under signoff
@@ -108,11 +109,39 @@ def read_spectrum(path):
 
 # ---- Parameters from the block runs -----------------------------------------------------
 
-def dc_parameters(v):
-    """Unit resistance, Rx, X over Y, Z over X, copy conductance, trim steps."""
+STRAY_SHARE = 0.01   # current that leaves the network elsewhere, over the forced one
+
+
+def r_parameters(v):
+    """Ri and the Ro halves from the two signs of the forced current.
+
+    Each resistance is the step of its node over the step of the current;
+    the mean of the two signs must sit on the held node, or some other path
+    (a device left on, a wrong connection) carries part of the current.
+    """
+    i_test, vcm, vz = need(v, "r_i_test", "r_vcm", "r_vz")
+    if i_test <= 0:
+        raise BenchError(f"forced current is not positive: {i_test} A")
+    out = {}
+    for name, node, held, sign in (("r_i", "xp", vcm, 1), ("r_o_p", "zp", vz, 1),
+                                   ("r_o_n", "zn", vz, -1)):
+        high, low = need(v, f"rh_{node}", f"rl_{node}")
+        step = sign * (high - low) / 2
+        if step <= 0:
+            raise BenchError(f"{node} did not follow the forced current: {high} V, {low} V")
+        stray = ((high + low) / 2 - held) / step
+        if abs(stray) > STRAY_SHARE:
+            raise BenchError(f"{node}: {abs(stray) * 100:.3g}% of the current leaves the "
+                             f"network elsewhere")
+        out[name] = step / i_test
+    return out
+
+
+def dc_parameters(v, r_i):
+    """Rx, X over Y, Z over X, copy conductance, trim steps; Ri as measured."""
     vs, iinj, dvz = need(v, "dc_vs", "dc_iinj", "dc_dvz")
-    r_unit = need(v, "sp_runit")
-    r_i = tm.ri_ohm(r_unit)
+    if not (math.isfinite(r_i) and r_i > 0):
+        raise BenchError(f"Ri is not a positive resistance: {r_i}")
 
     def izd(step):
         izp, izn = need(v, f"{step}_izp", f"{step}_izn")
@@ -142,7 +171,7 @@ def dc_parameters(v):
         raise BenchError(f"trim steps the wrong way: LSB {lsb} V")
     half_step = (izd("ch") - izd("c32")) / (gm_in * lsb)
     vos_pre = izd("c32") / gm_in - tm.trim_correction(32, lsb)
-    return dict(r_unit=r_unit, rx=rx, a_xy=a_xy, a_loaded=a_loaded, k_zx=k_zx, g_z=g_z,
+    return dict(rx=rx, a_xy=a_xy, a_loaded=a_loaded, k_zx=k_zx, g_z=g_z,
                 lsb=lsb, half_step=half_step, vos_pre=vos_pre)
 
 
@@ -187,7 +216,9 @@ def main(argv):
         return 1
     root = Path.cwd()
     try:
-        dc = dc_parameters(run(work, "model_dc", decks.dc_deck(hdr, netlist, temp, vdd), 300))
+        net = r_parameters(run(work, "model_r", decks.r_deck(hdr, netlist, temp, vdd), 120))
+        dc = dc_parameters(run(work, "model_dc", decks.dc_deck(hdr, netlist, temp, vdd), 300),
+                           net["r_i"])
         ac_values = run(work, "model_ac", decks.ac_deck(hdr, netlist, temp, "model_noise.txt"), 300)
         ac = ac_parameters(ac_values, read_spectrum(work / "model_noise.txt"))
         inj = inj_parameters(run(work, "model_inj", decks.inj_deck(hdr, netlist, temp), 600))
@@ -198,10 +229,13 @@ def main(argv):
             g_db = need(run(work, "model_gain", decks.gain_deck(root, hdr, netlist), 900), "gain_db")
             g_tran = 10 ** (g_db / 20)
 
-        g0 = tm.dc_gain(dc["r_unit"], dc["rx"], dc["a_xy"], dc["k_zx"], dc["g_z"])
+        r_net = (net["r_i"], net["r_o_p"], net["r_o_n"])
+        g0 = tm.dc_gain(*r_net, dc["rx"], dc["a_xy"], dc["k_zx"], dc["g_z"])
         loss = tm.settling_loss(ac["tau_inner"], ac["tau_outer"])
-        g_model = tm.chopped_gain(dc["r_unit"], dc["rx"], dc["a_xy"], dc["k_zx"],
+        g_model = tm.chopped_gain(*r_net, dc["rx"], dc["a_xy"], dc["k_zx"],
                                   ac["tau_inner"], ac["tau_outer"], dc["g_z"])
+        ratio = tm.gain_ratio(*r_net)
+        ratio_err = tm.ratio_error_pct(*r_net)
         floor = math.sqrt(tm.white_floor(ac["freq"], ac["psd_in"]))
         corner_fc = tm.flicker_corner(ac["freq"], ac["psd_in"], floor ** 2)
         en_chop = tm.chopped_noise(ac["freq"], ac["psd_out"], g_model)
@@ -216,7 +250,9 @@ def main(argv):
     print("# figures below are from the model (model/tsia_model.py) fed by block runs at this "
           "corner; gain_tran_db is the transistors' own run of benches/gain.sp; the noise "
           "figures are estimates from .noise with the choppers held")
-    out = [("r_unit_ohm", dc["r_unit"]), ("rx_ohm", dc["rx"]), ("a_xy", dc["a_xy"]),
+    out = [("ri_ohm", net["r_i"]), ("ro_p_ohm", net["r_o_p"]), ("ro_n_ohm", net["r_o_n"]),
+           ("ro_ri_ratio", ratio), ("ro_ri_err_pct", ratio_err),
+           ("rx_ohm", dc["rx"]), ("a_xy", dc["a_xy"]),
            ("k_zx", dc["k_zx"]), ("g_z_us", dc["g_z"] * 1e6),
            ("tau_inner_ns", ac["tau_inner"] * 1e9), ("tau_outer_ns", ac["tau_outer"] * 1e9),
            ("settle_loss_pct", loss * 100), ("gain_held_db", tm.db(ac["g_held"])),

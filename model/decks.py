@@ -48,7 +48,43 @@ def sensor_values(temp_c):
     return vcm, vs
 
 
-# ---- DC: X over Y, Z over X, Rx, Z-copy conductance, trim steps, unit --------------------
+# ---- Gain network as built: Ri and both Ro halves ------------------------------------------
+# The conveyor alone with its bias line on vdd and both n1 on vss, so every
+# transistor is off and what a forced current sees at X and Z is the network
+# between them. Ri: +-i into xp, xn held at the sensor's CM. Ro: +-i into zp
+# and out of zn, zcm held at vdd/2 as the CMFB holds it. i is the X current
+# that dVbe drives through 2.5 kohm, so each half drops what it does in the
+# channel. The two signs cancel the junctions' leakage. With every device
+# off the inner nodes have no DC path, and at -40 C the operating point fell
+# back to a transient one: 1 Tohm from each node to ground gives them one
+# and takes a few pA from a measured node, against tens of uA forced.
+R_NODES = "xp zp zn".split()
+
+
+def r_deck(path_header, path_netlist, temp_c, vdd, r_i_guess=2500.0):
+    vcm, vs = sensor_values(temp_c)
+    i_test = vs / r_i_guess
+    lines = [header(path_header, path_netlist, "model_r : Ri and the Ro halves as built"),
+             f".param vcm={vcm:.9g} vz={vdd / 2:.9g}",
+             "xconv  lo lo xp xn ntail_p ntail_n zp zn zcm zcm tgp tgn tgp tgn",
+             "+      vdd vdd 0 conveyor",
+             "vlo    lo   0 0",
+             "vtlp   ntail_p 0 0", "vtln   ntail_n 0 0",
+             "vxn    xn   0 dc {vcm}", "iri    0    xp dc 0",
+             "vzc    zcm  0 dc {vz}", "irp    0    zp dc 0", "irn    zn   0 dc 0",
+             ".option rshunt=1e12",
+             ".control"]
+    for name, sign in (("rh", 1), ("rl", -1)):
+        lines += [f"alter iri dc={sign * i_test:.9g}", f"alter irp dc={sign * i_test:.9g}",
+                  f"alter irn dc={sign * i_test:.9g}", "op"]
+        lines += [f"let {name}_{node} = v({node})" for node in R_NODES]
+        lines.append("print " + " ".join(f"{name}_{node}" for node in R_NODES))
+    lines += [f"echo \"r_i_test = {i_test:.9g}\"", f"echo \"r_vcm = {vcm:.9g}\"",
+              f"echo \"r_vz = {vdd / 2:.9g}\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---- DC: X over Y, Z over X, Rx, Z-copy conductance, trim steps ----------------------------
 # Z pair and Ro midpoint held at vdd/2 by sources whose currents are the Z
 # copies' own (Ro carries nothing), CMFB sense held at vdd/2. Steps:
 #   sp, sn    sensor +dVbe and -dVbe: X over Y, Z current over sensor
@@ -56,12 +92,12 @@ def sensor_values(temp_c):
 #   c32 c0 c63 ch   codes 32, 0, 63 and 32 with the half element
 #   zh, zl    Z pair and midpoint at vdd/2 +- dvz, CMFB sense kept at vdd/2:
 #             the copies' own output conductance
-DC_VALUES = "xd yd izp izn runit".split()
+DC_VALUES = "xd yd izp izn".split()
 
 
-def dc_deck(path_header, path_netlist, temp_c, vdd, r_unit_guess=2500.0):
+def dc_deck(path_header, path_netlist, temp_c, vdd, r_i_guess=2500.0):
     vcm, vs = sensor_values(temp_c)
-    iinj = vs / r_unit_guess
+    iinj = vs / r_i_guess
     vz = vdd / 2
     dvz = 0.25
     lines = [header(path_header, path_netlist, "model_dc : conveyor transfers at the DC point"),
@@ -74,17 +110,13 @@ def dc_deck(path_header, path_netlist, temp_c, vdd, r_unit_guess=2500.0):
              "vzc    zcm  0 dc {vz}", "vcmi   cmi  0 dc {vz}",
              "* X current drawn out of xp and into xn, as Ri would",
              "iip    xp   0 dc 0", "iin    0    xn dc 0",
-             "* one Ri/Ro unit, 35 mV across",
-             "vru1   ru1  0 dc {vcm+17.5m}", "vru2   ru2  0 dc {vcm-17.5m}",
-             "xru    ru1  ru2 0 rppd w=2u l=19.1u",
              ".control"]
 
     def step(name, alters):
         out = [f"alter {a}" for a in alters] + ["op"]
         out += [f"let {name}_xd = v(xp)-v(xn)", f"let {name}_yd = v(yp)-v(yn)",
                 f"let {name}_izp = i(vzp)", f"let {name}_izn = i(vzn)",
-                f"let {name}_runit = 35m/(-i(vru1))",
-                f"print {name}_xd {name}_yd {name}_izp {name}_izn {name}_runit"]
+                f"print {name}_xd {name}_yd {name}_izp {name}_izn"]
         return out
 
     hi, lo = f"{vdd:.9g}", "0"

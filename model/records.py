@@ -9,9 +9,9 @@
 
 MODEL_RUN is the output folder of `signoff sim signoff/tsia.toml model`
 (at tt, at -40, 27 and 125 C for drift), CHAN_RUN that of the chan bench at
-the same temperatures. The mismatch record reruns the model's DC and charge
-decks on the cells of MODEL_RUN under the kit's mismatch libraries, one seed
-each, and draws a large population from what they give. Each record writes
+the same temperatures. The mismatch record reruns the model's network, DC
+and charge decks on the cells of MODEL_RUN under the kit's mismatch
+libraries, one seed each, and draws a large population from what they give. Each record writes
 a CSV and a summary (`name = number` lines) into OUT.
 """
 import argparse
@@ -174,8 +174,8 @@ def ripple(model_run, out):
     g_chop = 10 ** (g_db / 20)
     g0 = 10 ** (bench.need(par, "gain_dc_model_db") / 20)
     tau = bench.need(par, "tau_inner_ns") * 1e-9
-    r_unit = bench.need(par, "r_unit_ohm")
-    tau_load = tm.ro_ohm(r_unit) / 2 * 2e-12
+    r_o_half = (bench.need(par, "ro_p_ohm") + bench.need(par, "ro_n_ohm")) / 2
+    tau_load = r_o_half * 2e-12
     lsb = bench.need(par, "lsb_model_mv") * 1e-3
     vs = tm.sensor_dvbe(27.0)
     rows, pairs = [], []
@@ -229,8 +229,11 @@ def mismatch(model_run, out, seeds, inj_seeds):
         for t in TEMPS:
             hdr = work / f"header_{seed}_{t:g}.spice"
             hdr.write_text(mismatch_header(nominal, seed, t))
+            net = bench.r_parameters(bench.run(work, f"r_{seed}_{t:g}",
+                                               decks.r_deck(str(hdr), str(cells), t, vdd), 120))
             p = bench.dc_parameters(bench.run(work, f"dc_{seed}_{t:g}",
-                                              decks.dc_deck(str(hdr), str(cells), t, vdd), 300))
+                                              decks.dc_deck(str(hdr), str(cells), t, vdd), 300),
+                                    net["r_i"])
             vos[t].append(p["vos_pre"])
             if t == 27.0:
                 lsb.append(p["lsb"])

@@ -4,19 +4,17 @@
 """Gain, residual offset, chopped noise and trim of the tsia channel.
 
 Every function is one equation of the channel. Its parameters come from
-block simulations at a corner (model/bench.py runs them); the segment counts
-of Ri and Ro and the chopping frequencies are design constants and are
-written here, not read from a netlist.
+block simulations at a corner (model/bench.py runs them), Ri and both Ro
+halves among them, measured on the gain network as built; the gain ratio
+the design asks for and the chopping frequencies are design constants and
+are written here.
 """
 import math
 
 import numpy as np
 
 # ---- Design constants ---------------------------------------------------------
-RI_HALVES      = 2        # Ri: two halves in series
-RI_PARALLEL    = 2        # each half: two whole units in parallel
-RO_HALVES      = 2        # Ro: zp to zcm and zn to zcm
-RO_UNITS       = 10       # units in series in each half
+GAIN_RATIO     = 20       # Ro/Ri of the design
 F_INNER        = 100e3    # inner chopper, Hz
 F_OUTER        = 25e3     # outer chopper, Hz; every outer edge on an inner edge
 R_SENSOR       = 1e3      # sensor's source resistance, each leg, ohm
@@ -45,32 +43,46 @@ def _finite(name, value, positive=False):
 
 # ---- Gain -------------------------------------------------------------------------
 
-def ri_ohm(r_unit):
-    """Ri = halves x unit / parallel units (contacts included in the unit)."""
-    return RI_HALVES * _finite("r_unit", r_unit, True) / RI_PARALLEL
+def ro_eff(r_o_p, r_o_n, g_z=0.0):
+    """Ro' = (Ro+ || 1/g_z) + (Ro- || 1/g_z): each half shunted by its Z copy.
+
+    r_o_p, r_o_n   Ro halves zp to zcm and zn to zcm, ohm, as built
+    g_z            output conductance of one Z copy, S
+    """
+    g = _finite("g_z", g_z)
+    out = 0.0
+    for name, half in (("r_o_p", r_o_p), ("r_o_n", r_o_n)):
+        half = _finite(name, half, True)
+        out += half / (1 + g * half)
+    return out
 
 
-def ro_ohm(r_unit):
-    """Ro = 2 halves x 10 units in series."""
-    return RO_HALVES * RO_UNITS * _finite("r_unit", r_unit, True)
+def gain_ratio(r_i, r_o_p, r_o_n):
+    """Ro/Ri of the network as built, Ro = Ro+ + Ro-."""
+    return (_finite("r_o_p", r_o_p, True) + _finite("r_o_n", r_o_n, True)) / \
+        _finite("r_i", r_i, True)
 
 
-def dc_gain(r_unit, rx, a_xy, k_zx, g_z=0.0):
+def ratio_error_pct(r_i, r_o_p, r_o_n):
+    """(Ro/Ri) / GAIN_RATIO - 1 in percent, signed."""
+    return (gain_ratio(r_i, r_o_p, r_o_n) / GAIN_RATIO - 1) * 100
+
+
+def dc_gain(r_i, r_o_p, r_o_n, rx, a_xy, k_zx, g_z=0.0):
     """Held gain G0 = a_xy k_zx Ro' / (Ri + 2 Rx).
 
+    r_i    Ri, xp to xn, ohm, as built
     a_xy   X over Y with X unloaded (the X follower's own transfer)
     rx     X-node resistance, ohm: Ri sees Ri + 2 Rx across the pair
     k_zx   Z current over X current (the copies' transfer)
-    g_z    output conductance of one Z copy, S: Ro' = 2 (Ro/2 || 1/g_z)
+    g_z    output conductance of one Z copy, S (ro_eff)
     """
-    r_i = ri_ohm(r_unit)
+    r_i = _finite("r_i", r_i, True)
     r_x = _finite("rx", rx)
     if r_i + 2 * r_x <= 0:
         raise ModelError(f"Ri + 2 Rx is not positive: {r_i + 2 * r_x}")
-    half = ro_ohm(r_unit) / 2
-    g = _finite("g_z", g_z)
-    r_o_eff = 2 * half / (1 + g * half)
-    return _finite("a_xy", a_xy, True) * _finite("k_zx", k_zx, True) * r_o_eff / (r_i + 2 * r_x)
+    return _finite("a_xy", a_xy, True) * _finite("k_zx", k_zx, True) * \
+        ro_eff(r_o_p, r_o_n, g_z) / (r_i + 2 * r_x)
 
 
 def edge_counts(f_inner=F_INNER, f_outer=F_OUTER):
@@ -107,11 +119,11 @@ def settling_loss(tau_inner, tau_outer=0.0, f_inner=F_INNER, f_outer=F_OUTER):
     return loss
 
 
-def chopped_gain(r_unit, rx, a_xy, k_zx, tau_inner, tau_outer=0.0, g_z=0.0,
+def chopped_gain(r_i, r_o_p, r_o_n, rx, a_xy, k_zx, tau_inner, tau_outer=0.0, g_z=0.0,
                  f_inner=F_INNER, f_outer=F_OUTER):
     """G = G0 (1 - settling loss)."""
-    return dc_gain(r_unit, rx, a_xy, k_zx, g_z) * (1 - settling_loss(tau_inner, tau_outer,
-                                                                     f_inner, f_outer))
+    return dc_gain(r_i, r_o_p, r_o_n, rx, a_xy, k_zx, g_z) * \
+        (1 - settling_loss(tau_inner, tau_outer, f_inner, f_outer))
 
 
 def gain_error_pct(g_model, g_tran):

@@ -108,22 +108,35 @@ def test_fold_refuses_bad_input(bad):
 
 # ---- Gain ---------------------------------------------------------------------------------
 
-def test_segment_counts_are_the_design_ones():
-    assert tm.ri_ohm(2500) == approx(2500)
-    assert tm.ro_ohm(2500) == approx(50000)
+def test_ratio_of_the_network_as_built():
+    assert tm.gain_ratio(2500, 25e3, 25e3) == approx(20, rel=1e-12)
+    assert tm.ratio_error_pct(2500, 25e3, 25e3) == approx(0, abs=1e-12)
+    # one half of nine units: 19/20
+    assert tm.ratio_error_pct(2500, 22.5e3, 25e3) == approx(-5, rel=1e-12)
+    assert tm.ratio_error_pct(2500, 25e3, 22.5e3) == approx(-5, rel=1e-12)
+    assert tm.ratio_error_pct(1250, 25e3, 25e3) == approx(100, rel=1e-12)
 
 
 def test_gain_with_a_known_rx():
-    # 20 x 2500 / (2500 + 2 x 5)
-    assert tm.dc_gain(2500, 5, 1, 1) == approx(50000 / 2510, rel=1e-12)
-    assert tm.dc_gain(2500, 10, 1, 1) == approx(50000 / 2520, rel=1e-12)
-    assert tm.dc_gain(2500, 5, 0.99, 1.01) == approx(0.99 * 1.01 * 50000 / 2510)
+    # 50 kohm / (2500 + 2 x 5)
+    assert tm.dc_gain(2500, 25e3, 25e3, 5, 1, 1) == approx(50000 / 2510, rel=1e-12)
+    assert tm.dc_gain(2500, 25e3, 25e3, 10, 1, 1) == approx(50000 / 2520, rel=1e-12)
+    assert tm.dc_gain(2500, 25e3, 25e3, 5, 0.99, 1.01) == approx(0.99 * 1.01 * 50000 / 2510)
+
+
+def test_gain_follows_each_half_and_ri():
+    assert tm.dc_gain(2500, 22.5e3, 25e3, 0, 1, 1) == approx(19.0, rel=1e-12)
+    assert tm.dc_gain(2500, 25e3, 22.5e3, 0, 1, 1) == approx(19.0, rel=1e-12)
+    assert tm.dc_gain(1250, 25e3, 25e3, 0, 1, 1) == approx(40.0, rel=1e-12)
 
 
 def test_copy_conductance_shunts_each_half():
-    # 25 kohm || 2.5 Mohm on each side
-    half = 1 / (1 / 25e3 + 1 / 2.5e6)
-    assert tm.dc_gain(2500, 0, 1, 1, g_z=1 / 2.5e6) == approx(2 * half / 2500, rel=1e-12)
+    # 26 kohm || 2.5 Mohm and 23 kohm || 2.5 Mohm
+    g = 1 / 2.5e6
+    halves = 1 / (1 / 26e3 + g) + 1 / (1 / 23e3 + g)
+    assert tm.ro_eff(26e3, 23e3, g) == approx(halves, rel=1e-12)
+    assert tm.ro_eff(23e3, 26e3, g) == approx(halves, rel=1e-12)
+    assert tm.dc_gain(2500, 26e3, 23e3, 0, 1, 1, g_z=g) == approx(halves / 2500, rel=1e-12)
 
 
 def test_settling_loss_counts_inner_and_outer_edges():
@@ -135,20 +148,17 @@ def test_settling_loss_counts_inner_and_outer_edges():
 
 
 def test_chopped_gain_and_error():
-    g = tm.chopped_gain(2500, 5, 1, 1, 50e-9)
+    g = tm.chopped_gain(2500, 25e3, 25e3, 5, 1, 1, 50e-9)
     assert g == approx(50000 / 2510 * (1 - 0.015), rel=1e-9)
     # the error is over the transistors' gain, in both orders
     assert tm.gain_error_pct(19.6, 20.0) == approx(2.0)
     assert tm.gain_error_pct(20.0, 19.6) == approx(0.4 / 19.6 * 100)
 
 
-def test_ro_slip_moves_the_transistors_away_from_the_model():
-    # one Ro half of 9 units: the transistors give 19/20 of the model
-    assert tm.gain_error_pct(20.0, 19.0) > 2
-
-
-@pytest.mark.parametrize("args", [(0, 1, 1, 1), (2500, 1, 0, 1), (2500, float("nan"), 1, 1),
-                                  (2500, -1300, 1, 1)])
+@pytest.mark.parametrize("args", [(0, 25e3, 25e3, 1, 1, 1), (2500, 25e3, 25e3, 1, 0, 1),
+                                  (2500, 25e3, 25e3, float("nan"), 1, 1),
+                                  (2500, 25e3, 25e3, -1300, 1, 1), (2500, 0, 25e3, 1, 1, 1),
+                                  (2500, 25e3, float("nan"), 1, 1, 1)])
 def test_gain_refuses_bad_parameters(args):
     with pytest.raises(tm.ModelError):
         tm.dc_gain(*args)
@@ -270,8 +280,7 @@ def ideal_run(tmp_path, maker, name, *args):
 
 
 def test_dc_deck_reads_known_parameters(tmp_path):
-    p = bench.dc_parameters(ideal_run(tmp_path, decks.dc_deck, "model_dc", 27.0, 3.3))
-    assert p["r_unit"] == approx(2500, rel=1e-6)
+    p = bench.dc_parameters(ideal_run(tmp_path, decks.dc_deck, "model_dc", 27.0, 3.3), 2500.0)
     assert p["rx"] == approx(4.0, rel=1e-3)
     assert p["a_xy"] == approx(0.995, rel=1e-5)
     assert p["k_zx"] == approx(0.99, rel=1e-5)
@@ -292,7 +301,88 @@ def test_ac_deck_reads_known_delay(tmp_path):
     # 30 fF on each Z node behind 25 kohm || 1 Mohm
     expected = 1100 * 1e-12 + 40e-9 + 30e-15 / (1 / 25e3 + 1e-6)
     assert p["tau_inner"] == approx(expected, rel=1e-3)
-    assert p["g_held"] == approx(tm.dc_gain(2500, 4, 0.995, 0.99, 1e-6), rel=1e-4)
+    assert p["g_held"] == approx(tm.dc_gain(2500, 25e3, 25e3, 4, 0.995, 0.99, 1e-6), rel=1e-4)
+
+
+def test_dc_parameters_need_a_measured_ri(tmp_path):
+    values = ideal_run(tmp_path, decks.dc_deck, "model_dc", 27.0, 3.3)
+    for r_i in (0.0, -2500.0, float("nan")):
+        with pytest.raises(bench.BenchError):
+            bench.dc_parameters(values, r_i)
+
+
+# ---- Gain network as built ------------------------------------------------------------------
+# tests/cases/model_network.sp: Ri 2400 ohm, Ro+ 26 kohm, Ro- 23 kohm, stages
+# that conduct while the bias line is on, 10 nA of leakage at xp, zp and zn.
+
+def network_run(tmp_path, replace=None, netlist=CASES / "model_network.sp", temp=27.0):
+    hdr = tmp_path / "header.spice"
+    hdr.write_text(f".temp {temp:g}\n.param vdd=3.3\n.param vddd=1.2\n")
+    text = decks.r_deck(str(hdr), str(netlist), temp, 3.3)
+    for old, new in (replace or {}).items():
+        assert old in text
+        text = text.replace(old, new)
+    return bench.run(tmp_path, "model_r", text, 60)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_network_deck_reads_known_resistances(tmp_path, temp):
+    p = bench.r_parameters(network_run(tmp_path, temp=temp))
+    # the leakage cancels between the two signs of the current
+    assert p["r_i"] == approx(2400, rel=1e-6)
+    assert p["r_o_p"] == approx(26e3, rel=1e-6)
+    assert p["r_o_n"] == approx(23e3, rel=1e-6)
+    assert tm.gain_ratio(p["r_i"], p["r_o_p"], p["r_o_n"]) == approx(49e3 / 2400, rel=1e-6)
+
+
+def test_network_deck_turns_the_stages_off(tmp_path):
+    # with the bias line at 0 V the 2 ohm X stage takes the current
+    with pytest.raises(bench.BenchError, match="leaves the network"):
+        bench.r_parameters(network_run(tmp_path, {"+      vdd vdd 0 conveyor":
+                                                  "+      lo vdd 0 conveyor"}))
+
+
+def test_network_deck_without_its_cell_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        network_run(tmp_path, netlist=CASES / "model_broken.sp")
+
+
+def network_values():
+    # Ri 2500, Ro+ 25 kohm, Ro- 24 kohm at 20 uA, no leakage
+    return dict(r_i_test=20e-6, r_vcm=0.65, r_vz=1.65,
+                rh_xp=0.65 + 0.05, rl_xp=0.65 - 0.05,
+                rh_zp=1.65 + 0.5, rl_zp=1.65 - 0.5,
+                rh_zn=1.65 - 0.48, rl_zn=1.65 + 0.48)
+
+
+def test_network_values_give_each_half():
+    p = bench.r_parameters(network_values())
+    assert p["r_i"] == approx(2500) and p["r_o_p"] == approx(25e3) and p["r_o_n"] == approx(24e3)
+
+
+@pytest.mark.parametrize("change", [
+    dict(rh_zn=None), dict(r_i_test=None), dict(rh_xp=float("nan")),
+    dict(rh_zp=1.65 - 0.5, rl_zp=1.65 + 0.5),          # zp against the current
+    dict(rh_zn=1.65 + 0.48, rl_zn=1.65 - 0.48),         # zn with it
+    dict(rh_zp=1.65 + 0.6, rl_zp=1.65 - 0.4),          # 10% leaves elsewhere
+    dict(r_i_test=0.0),
+])
+def test_network_values_refuse_missing_or_garbled(change):
+    values = network_values()
+    for key, value in change.items():
+        if value is None:
+            del values[key]
+        else:
+            values[key] = value
+    with pytest.raises(bench.BenchError):
+        bench.r_parameters(values)
+
+
+def test_garbled_network_log_fails():
+    log = "rh_xp = 7.0e-01\nrl_xp = 5.9e-01\nrh_zp = 2.18.8\nrl_zp = 1.11\n" \
+          "rh_zn = 1.11\nrl_zn = 2.18\nr_i_test = 2e-05\nr_vcm = 0.65\nr_vz = 1.65\n"
+    with pytest.raises(bench.BenchError, match="rh_zp"):
+        bench.r_parameters(bench.parse(log))
 
 
 # ---- Charge run and records -------------------------------------------------------------------

@@ -7,31 +7,38 @@ offset and trim as equations. It is written in numpy, and the long records
 of `model/records.py` take the ripple spectrum through scipy.fft. The
 model's parameters come from block runs of the cells themselves
 (extracted core, the other leaves from their netlists) at the corner being
-judged; the segment counts of Ri and Ro and the chopping
-frequencies are design constants written in the model. The command bench
+judged, Ri and both Ro halves among them, measured on the conveyor's netlist
+as built; the design's ratio Ro/Ri = 20 and the chopping frequencies are
+constants written in the model. The command bench
 `model` (`model/bench.py`, in `signoff/tsia.toml`) runs the block decks of
 `model/decks.py`, fills the model, runs the transistors' gain
 (`benches/gain.sp`, its includes inlined into the bench's own deck) beside
 it, and prints the figures of section 4. Rows served: `model_gain` (locked,
-at most 2%), `chopped_noise` and `chopped_noise_vs_floor` (stretch).
+at most 2%), `model_chopped_gain` (the model's chopped gain within the
+specification's 26 dB +-0.5 dB), `chopped_noise` and `chopped_noise_vs_floor`
+(stretch).
 
 Every run below was made on 2026-12-24 on the working tree at commit
-2c613bb with the model files of this document, extracted core, no mismatch
-unless a section says otherwise.
+2c613bb, extracted core, no mismatch, unless a section says otherwise. Those
+runs took Ri and Ro as unit counts times one rppd unit; sections 4.1 and 5
+are from 2026-12-25 runs with the network measured as built.
 
 ## 2. Equations
 
 ### 2.1 Gain
 
-Ri is two halves of two parallel units and Ro two halves of ten units in
-series, so with the unit resistance R (contacts included):
+Ri (xp to xn) and the two Ro halves (zp to zcm, zn to zcm) are the values
+measured on the network as built (section 3, model_r), with whatever the
+conveyor's netlist holds between those nodes: the units, their contacts as
+the kit's rppd model gives them, and their connections (the conveyor is a
+schematic, so no wiring resistance is in it yet):
 
-    Ri = 2 R / 2,  Ro = 2 x 10 R
-    G0 = a_xy k_zx Ro' / (Ri + 2 Rx),   Ro' = 2 (Ro/2 || 1/g_z)
+    G0 = a_xy k_zx Ro' / (Ri + 2 Rx),   Ro' = (Ro+ || 1/g_z) + (Ro- || 1/g_z)
     G  = G0 (1 - L)
 
 a_xy is X over Y with X unloaded, Rx the X-node resistance, k_zx the Z copies'
-current over the X stage's, g_z one copy's output conductance.
+current over the X stage's, g_z one copy's output conductance. The bench
+also prints (Ro+ + Ro-)/Ri against the design's 20.
 
 ### 2.2 Chopped settling
 
@@ -97,11 +104,12 @@ code found at one temperature is held at another by passing it in.
 
 ## 3. Block runs
 
-The bench writes four decks into its run folder at each corner.
+The bench writes five decks into its run folder at each corner.
 
 | deck | circuit | gives |
 |---|---|---|
-| model_dc | leaves held at phase 1, Z pair and Ro midpoint on sources (Ro carries nothing), CMFB sense at vdd/2; one rppd unit | R; X and Y and Z current at +-dVbe; Rx and k_zx from +-dVbe/Ri drawn at X; g_z from a +-0.25 V Z sweep; Z current at codes 32, 0, 63 and 32 with th |
+| model_r | the conveyor alone, bias line on vdd and both n1 on vss (every transistor off); xn held at the sensor's CM, zcm at vdd/2 | Ri, Ro+ and Ro- from +-dVbe/2.5 kohm forced into xp, into zp and out of zn; the run fails if the mean of the two signs leaves the held node by more than 1% of the swing (a path other than the network) |
+| model_dc | leaves held at phase 1, Z pair and Ro midpoint on sources (Ro carries nothing), CMFB sense at vdd/2 | X and Y and Z current at +-dVbe; Rx and k_zx from +-dVbe/Ri drawn at X; g_z from a +-0.25 V Z sweep; Z current at codes 32, 0, 63 and 32 with th |
 | model_ac | leaves held, CMFB closed, wire loads, sensor 1 kohm only, no loads for AC; 2 pF loads back for .noise | tau_i = -Im H/(w Re H) at 1 kHz to the Z pair, at both signs of the sensor; tau_o from Z to the outputs; output and input spectra 10 Hz-10 MHz |
 | model_inj | leaves with the drivers chopping from an operating point, sensor 1 kohm and 1 pF a leg, loads | charge from each sensor leg over one outer period and at each outer edge; mean of p (yp - yn); mean output over the period (the run's own offset) |
 | model_dem | as model_inj, input sets held at phase 1, demodulators chopping | mean output: the output side alone |
@@ -116,7 +124,7 @@ times is from the same command at tt).
 
 | figure | tt, 27 C | slow, -40 C | fast, 125 C |
 |---|---|---|---|
-| unit resistance R, ohm | 2503.2 | 2726.2 | 2298.7 |
+| unit resistance R, ohm (Ri; Ro/2 is ten units) | 2503.2 | 2726.2 | 2298.7 |
 | Rx, ohm | 1.80 | 1.62 | 5.11 |
 | a_xy | 1.0001 | 1.0001 | 1.0000 |
 | k_zx | 1.0000 | 1.0000 | 1.0000 |
@@ -165,14 +173,58 @@ The held figures at fast match the noise bench (31.4 nV/rtHz at 10 kHz,
 floor 23.1, doc/noise_and_gain.md). The model bench at tt at -40, 27 and
 125 C (build/model/run) gave 19.04, 21.79 and 25.40 nV/rtHz chopped.
 
+### 4.1 Gain network as built
+
+The model_r deck reads Ri and both Ro halves at each corner; the table gives
+them with the gain figures, from `signoff sim signoff/tsia.toml model
+--corner NAME -j 1` on 2026-12-25 on the tree of commit 72387e4. CPU is the
+user time of the whole command under `/usr/bin/time`, extraction of the core
+included, on a machine shared with other runs; model_r alone took 0.22 to
+0.24 s at each corner.
+
+| figure | tt, 27 C | slow, -40 C | fast, 125 C |
+|---|---|---|---|
+| Ri, ohm | 2503.2 | 2726.2 | 2298.65 |
+| Ro+, Ro-, ohm | 25032, 25032 | 27262, 27262 | 22986.5, 22986.5 |
+| (Ro+ + Ro-)/Ri | 20.0001 | 20.0000 | 20.0000 |
+| **gain_model_db** (model_chopped_gain, 25.5 to 26.5) | **25.8536** | **25.8314** | **25.8378** |
+| gain_tran_db | 25.8668 | 25.8465 | 25.8497 |
+| **gain_err_pct** (model_gain, at most 2) | **0.1514** | **0.1736** | **0.1371** |
+| bench CPU, s | 75.3 | 85.5 | 70.5 |
+
+The network is the design's to 3 ppm at every corner, so the model's
+figures did not move: at tt, before the change (commit 8552ad0, same
+command, same day) the bench printed gain_model_db 25.8536, gain_tran_db
+25.8668, gain_err_pct 0.1517, noise_chop_nv 21.7849 and vos_res_model_uv
+0.4056 in 80.3 CPU-seconds; after it 25.8536, 25.8668, 0.1514, 21.7848 and
+0.4056.
+
 ## 5. Fault
 
 `tests/faults/ro_count.patch` leaves out one unit of the plus Ro half. The
-model bench at tt in a patched copy of the tree (2026-12-24) printed
-gain_tran_db 25.422 against gain_model_db 25.855: **gain_err_pct 5.11**, so
-model_gain fails (limit 2); run time 2 min 26 s. The model's unit, Rx, a_xy and k_zx did not move
-(2503.2 ohm, 1.80 ohm, 1.0001, 0.99999): its block runs hold Ro out of the
-current path, and the ten units a half are the model's own count.
+model bench in a patched copy of the tree (2026-12-25, the commands of
+section 4.1) printed:
+
+| figure | tt, 27 C | slow, -40 C | fast, 125 C |
+|---|---|---|---|
+| Ro+, ohm | 22528.8 | 24535.8 | 20687.9 |
+| (Ro+ + Ro-)/Ri | 19.0001 | 19.0000 | 19.0000 |
+| gain_tran_db | 25.4221 | 25.4019 | 25.4056 |
+| gain_model_db (model_chopped_gain, 25.5 to 26.5) | **25.4091, missed** | **25.3870, missed** | **25.3931, missed** |
+| gain_err_pct (model_gain, at most 2) | 0.1494, met | 0.1708, met | 0.1440, met |
+| bench CPU, s | 75.9 | 89.9 | 69.6 |
+
+The model reads the nine units and follows the transistors, so model_gain
+holds, and its chopped gain leaves the specification's window at every
+corner, which row model_chopped_gain catches. Ri, Ro-, Rx, a_xy and k_zx
+did not move. The transistors' gain in the same runs (benches/gain.sp, the
+gain row's deck, at each corner's own temperature) leaves the window too;
+the gain row itself, at -40 and 125 C, was not run on the fault. The fault
+names the model's row because its run shows the model following the
+circuit. Before the network was measured, the model counted ten units a half and
+stayed at 25.855 dB at tt while the transistors fell to 25.422 dB
+(2026-12-24), a disagreement rather than a model that follows
+(notes/model-gain-network.md).
 
 ## 6. Long records
 

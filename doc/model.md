@@ -322,3 +322,8 @@ at worst over 6 samples, inside the drawn spreads.
 - The nodes between the input sets (ca, cb) are in the AC run's group delay
   though an inner edge does not flip them; by their size (tens of fF behind
   about 1.2 kohm) that is below 0.1 ns, 0.003% of gain.
+- Wiring resistance in Ri and Ro: model_r reads what the conveyor's netlist
+  holds, and the conveyor is a schematic. Once it is drawn, the
+  capacitance-only extraction still keeps every resistor at its drawn value,
+  so the wiring at the resistor ends stays out of the model and of the
+  transistors' runs alike.

@@ -2,7 +2,7 @@
 
 Seen: bench gain_drift (benches/gain_drift.sp, mid-code, the gain at
 -40 C and at 125 C in one run), 2026-12-25, working tree of commit 4393f13
-with the bench added: gain_drift_pct -0.140 at tt, -0.087 at slow and
+with the bench added (committed as 7d24729): gain_drift_pct -0.140 at tt, -0.087 at slow and
 -0.335 at fast, against at most 0.05 in either direction. 52, 52 and 49
 user s a run. The cold and hot gains at tt (25.864 and 25.852 dB) are the
 gain bench's own at -40 and 125 C in the CI run of 2a5152a.
@@ -31,8 +31,39 @@ Cause, as far as run: the X loop's finite gain on the starved side, not
 the resistors or the copies. The fast corner's drift (0.33%) follows its
 larger starved-side Rx; the model was not run at slow and fast here.
 
-Not yet tried: more X-loop gain on the starved side (a cascoded load at n1,
-or more current in the X devices within the 1.2 mW at tt, of which 91 uW
-are left: 1.109 mW in the CI run of 2a5152a), and a shorter chopped
-settling so that its share and its turn shrink together. The row stands in
-signoff/pending until the drift is met or three attempts are recorded here.
+Probe at -40 and 125 C (gain deck, mid-code, 20-30 us, extracted core,
+2026-12-25): the mirror's output device (xmop, xmon) keeps at least
+0.436 V (fast) and 0.481 V (tt) from drain to source at -40 C, but only
+0.178 V and 0.219 V at 125 C. Its degeneration drop rises from 0.187 to
+0.318 V as the tail current rises with temperature, while n1 falls with
+the X devices' threshold (0.52-0.63 V at fast, 125 C), so the device
+nears the edge of saturation and n1's resistance, and with it the X
+loop's gain, falls. X itself sits down to 0.405 V with its device's drain
+(ap) up to 0.27 V, 0.135 V across the X cascode.
+
+Attempts, gain_drift bench, 2026-12-25, each in a copy of the tree:
+
+| attempt | tt | fast | core |
+|---|---|---|---|
+| as committed | -0.140% | -0.335% (schematic -0.333%) | extracted |
+| 1: Ri 5 kohm (two halves of one unit), Ro/2 twenty units | -0.080% | -0.176% | extracted |
+| 2: mirror degeneration halved (rppd l 61.6 to 30.8 um) | | -0.074% | schematic |
+| 3: mirror degeneration a third (l 20.5 um) | | -0.065% | schematic |
+| 1 and 2 together | | -0.088% | schematic |
+
+Attempt 2 at 125 C on the schematic core: white input noise 33.7 nV/rtHz
+at tt and 32.2 at fast (noise bench; 31.39 at tt in the CI run of 2a5152a,
+limit 45), the model's chopped noise 24.86 nV/rtHz at fast (limit 30).
+Attempt 3's model breakdown at fast: Rx 2.20 ohm at -40 C and 2.98 at
+125 C (0.068% of the gain), settling loss 1.619% and 1.603%. Attempt 1
+halves the share of Rx in the gain but slows nothing else; together with
+attempt 2 it reads worse than attempt 2 alone, which was not traced.
+
+So the mirror's headroom is most of the drift at fast, and the rest is
+still the X loop: Rx rises by 0.8 ohm from -40 to 125 C with the
+degeneration a third. None of the attempts is taken into the design: each
+moves the drawn core (attempts 2 and 3) or the gain network and the trim
+DAC's span (attempt 1), and none meets 0.05% at fast. Next: the X cascode's
+headroom at 125 C and the tail current's rise with temperature, with a
+smaller degeneration drop kept within the noise rows. The row stands in
+signoff/pending with the committed design's figures.

@@ -56,8 +56,8 @@ at tt and 32.2 at fast (noise bench; 31.39 at tt in the CI run of 2a5152a,
 limit 45), the model's chopped noise 24.86 nV/rtHz at fast (limit 30).
 Attempt 3's model breakdown at fast: Rx 2.20 ohm at -40 C and 2.98 at
 125 C (0.068% of the gain), settling loss 1.619% and 1.603%. Attempt 1
-halves the share of Rx in the gain but slows nothing else; together with
-attempt 2 it reads worse than attempt 2 alone, which was not traced.
+halves the share of Rx in the gain; together with attempt 2 it reads
+worse than attempt 2 alone, which was not traced.
 
 So the mirror's headroom is most of the drift at fast, and the rest is
 still the X loop: Rx rises by 0.8 ohm from -40 to 125 C with the

@@ -34,17 +34,23 @@ sim: rtl layout
 
 # ---- The converter's rows, outside CI -----------------------------------------------
 # convert and dsm at every corner and dsm's two mismatch samples at tt, one
-# thread each, 40 minutes to two hours of CPU a run; printouts in build/converter/.
+# thread each, 40 minutes to two hours of CPU a run, and the model's row
+# adc_model at every corner (seconds); printouts in build/converter/.
 CONV_RUNS := convert_tt convert_slow convert_fast dsm_tt dsm_slow dsm_fast
 .PHONY: converter
 
 converter: rtl layout
 	@mkdir -p build/converter
-	$(MAKE) -j 7 $(foreach r,$(CONV_RUNS),build/converter/$(r).log) build/converter/dsm_tt_samples.log
+	$(MAKE) -j 7 $(foreach r,$(CONV_RUNS),build/converter/$(r).log) build/converter/dsm_tt_samples.log \
+	    build/converter/adc_model.log
 
 build/converter/%.log:
 	$(SIGNOFF) sim benches/converter.toml $(firstword $(subst _, ,$*)) --corner $(lastword $(subst _, ,$*)) \
 	    -j 1 --samples 0 --out build/converter/run_$* > $@
+
+# the model's row adc_model (model/dsm_bench.py): the dsmota deck and the model, seconds a corner
+build/converter/adc_model.log:
+	$(SIGNOFF) sim benches/converter.toml adc_model --corner tt,slow,fast -j 1 --out build/converter/run_adc_model > $@
 
 build/converter/dsm_tt_samples.log:
 	$(SIGNOFF) sim benches/converter.toml dsm --corner tt -j 1 --samples 2 --out build/converter/run_dsm_samples > $@
@@ -125,6 +131,57 @@ model-ripple: $(MODEL_RUN)
 model-mismatch: $(MODEL_RUN)
 	$(PYTHON) model/records.py mismatch $(MODEL_OUT)/run $(MODEL_OUT)/mismatch --seeds 20 --inj-seeds 8
 	$(PYTHON) doc/model_plots.py mismatch $(MODEL_OUT)/mismatch doc/model_mismatch.png
+
+# ---- The converter's model and its long records, outside CI ---------------------------
+# model/dsm_model.py fed by block runs into build/dsm: dsmota at six
+# temperatures at each corner, the comparator's six mismatch samples at tt,
+# and for dsm-temp the channel's gain at six temperatures (tt; DSM_GAIN_CORNERS
+# adds others). Each record writes its section of doc/dsm_records.md and
+# doc/dsm_PLOT.png (doc/dsm_plots.py); a block run that fails is recorded
+# there, and the record's exit status says so. Remove build/dsm/*.done to rerun
+# the block runs. Costs on 2026-12-25, one session (doc/dsm_records.md):
+# dsm-blocks about 6 CPU-minutes (dsmota 3 x 6 runs, about 0.3; comparator
+# 2.6), gain at one corner 2.5; the records themselves 3 to 10 CPU-seconds each.
+DSM_OUT          := build/dsm
+DSM_DOC          := doc/dsm_records.md
+DSM_TEMPS        := -40,0,27,60,90,125
+DSM_GAIN_CORNERS ?= tt
+DSM_BLOCKS       := $(foreach c,tt slow fast,$(DSM_OUT)/dsmota_$(c).done) $(DSM_OUT)/comparator_tt.done
+.PHONY: dsm-blocks dsm-inl dsm-noise dsm-temp dsm-records
+
+dsm-blocks: $(DSM_BLOCKS)
+
+$(DSM_OUT)/dsmota_%.done:
+	@mkdir -p $(DSM_OUT)
+	$(SIGNOFF) sim $(CONFIG) dsmota --corner $* --at temp=$(DSM_TEMPS) -j 2 --out $(DSM_OUT)/dsmota_$* \
+	    > $(DSM_OUT)/dsmota_$*.log 2>&1 || echo "dsmota at $* failed: $(DSM_OUT)/dsmota_$*.log"
+	touch $@
+
+$(DSM_OUT)/comparator_tt.done:
+	@mkdir -p $(DSM_OUT)
+	$(SIGNOFF) sim $(CONFIG) comparator --corner tt --samples 6 -j 2 --out $(DSM_OUT)/comparator_tt \
+	    > $(DSM_OUT)/comparator_tt.log 2>&1 || echo "comparator failed: $(DSM_OUT)/comparator_tt.log"
+	touch $@
+
+$(DSM_OUT)/gain_%.done: | rtl layout
+	@mkdir -p $(DSM_OUT)
+	$(SIGNOFF) sim $(CONFIG) gain --corner $* --at temp=$(DSM_TEMPS) -j 2 --out $(DSM_OUT)/gain_$* \
+	    > $(DSM_OUT)/gain_$*.log 2>&1 || echo "gain at $* failed: $(DSM_OUT)/gain_$*.log"
+	touch $@
+
+dsm-inl dsm-noise: dsm-%: $(DSM_BLOCKS)
+	status=0; \
+	$(PYTHON) model/dsm_records.py $* $(DSM_OUT) $(DSM_DOC) > $(DSM_OUT)/$*.log || status=1; \
+	$(PYTHON) doc/dsm_plots.py $* $(DSM_OUT) doc/dsm_$*.png || status=1; \
+	tail -n 3 $(DSM_OUT)/$*.log; exit $$status
+
+dsm-temp: $(DSM_BLOCKS) $(foreach c,$(DSM_GAIN_CORNERS),$(DSM_OUT)/gain_$(c).done)
+	status=0; \
+	$(PYTHON) model/dsm_records.py temp $(DSM_OUT) $(DSM_DOC) > $(DSM_OUT)/temp.log || status=1; \
+	$(PYTHON) doc/dsm_plots.py temp $(DSM_OUT) doc/dsm_temp.png || status=1; \
+	tail -n 3 $(DSM_OUT)/temp.log; exit $$status
+
+dsm-records: dsm-inl dsm-noise dsm-temp
 
 # ---- Datasheet curves, outside CI --------------------------------------------------------
 # Plot runs into build/plots, then doc/plots.py draws doc/fig_*.png from them

@@ -139,9 +139,10 @@ model-mismatch: $(MODEL_RUN)
 # adds others). Each record writes its section of doc/dsm_records.md and
 # doc/dsm_PLOT.png (doc/dsm_plots.py); a block run that fails is recorded
 # there, and the record's exit status says so. Remove build/dsm/*.done to rerun
-# the block runs. Costs on 2026-12-25, one session (doc/dsm_records.md):
-# dsm-blocks about 6 CPU-minutes (dsmota 3 x 6 runs, about 0.3; comparator
-# 2.6), gain at one corner 2.5; the records themselves 3 to 10 CPU-seconds each.
+# the block runs; two simulations at a time at most (-j 2). Measured on
+# 2026-12-25 from an empty build/dsm: dsm-blocks 2.9 CPU-minutes (1.5 wall),
+# then dsm-inl 7 CPU-seconds, dsm-noise 4, dsm-temp 2.4 CPU-minutes at tt (its
+# gain run; 1.3 wall) and 4.9 more with DSM_GAIN_CORNERS="tt slow fast".
 DSM_OUT          := build/dsm
 DSM_DOC          := doc/dsm_records.md
 DSM_TEMPS        := -40,0,27,60,90,125
@@ -177,7 +178,8 @@ dsm-inl dsm-noise: dsm-%: $(DSM_BLOCKS)
 
 dsm-temp: $(DSM_BLOCKS) $(foreach c,$(DSM_GAIN_CORNERS),$(DSM_OUT)/gain_$(c).done)
 	status=0; \
-	$(PYTHON) model/dsm_records.py temp $(DSM_OUT) $(DSM_DOC) > $(DSM_OUT)/temp.log || status=1; \
+	$(PYTHON) model/dsm_records.py temp $(DSM_OUT) $(DSM_DOC) \
+	    --target "make dsm-temp DSM_GAIN_CORNERS='$(DSM_GAIN_CORNERS)'" > $(DSM_OUT)/temp.log || status=1; \
 	$(PYTHON) doc/dsm_plots.py temp $(DSM_OUT) doc/dsm_temp.png || status=1; \
 	tail -n 3 $(DSM_OUT)/temp.log; exit $$status
 

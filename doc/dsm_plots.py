@@ -36,9 +36,9 @@ def inl(folder, fig):
         if key in data:
             div = n * (n - 1) / 2
             dev = data[key] - np.polyval(np.polyfit(x, data[key], 1), x)
-            top.plot(x, dev * div, ".", ms=1, label=f"N = {n}")
+            top.plot(x[::4], (dev * div)[::4], ".", ms=1, label=f"N = {n}")
     top.set_ylabel("INL of the result (LSB)")
-    top.set_title("tt, 27 C: mu against its line", fontsize=8)
+    top.set_title("tt, 27 C: mu against its line (every fourth of the 2,000 levels)", fontsize=8)
     top.legend(fontsize=7, markerscale=6, loc="upper right")
     for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
         for temp, color in (("-40", "C0"), ("125", "C3")):

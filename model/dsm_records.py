@@ -489,9 +489,13 @@ def main(argv):
     parser.add_argument("record", choices=["inl", "noise", "temp"])
     parser.add_argument("blocks")
     parser.add_argument("doc")
+    parser.add_argument("--target", help="the make command that ran this, for the record")
     args = parser.parse_args(argv)
-    command = "python3 model/dsm_records.py " + " ".join(argv)
-    target = f"make dsm-{args.record}"
+    plain = [a for a in argv if not a.startswith("--target")]
+    if args.target is not None and args.target in plain:
+        plain.remove(args.target)
+    command = "python3 model/dsm_records.py " + " ".join(plain)
+    target = args.target or f"make dsm-{args.record}"
     try:
         return {"inl": record_inl, "noise": record_noise, "temp": record_temp}[args.record](
             args.blocks, args.doc, target, command)

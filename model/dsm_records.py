@@ -475,6 +475,17 @@ def record_temp(blocks, doc, target, command):
             lines.append(f"| {r[0]} | {r[1]} | {r[2]:g} | {r[3]:.5f} | {r[4]:.6f} | "
                          f"{r[5]:.3f} | {r[6]:+.4f} | {r[7]:+.4f} | {r[8]:+.5f} | "
                          f"{r[9]:+.4f} | {r[10]:.4f} | {r[11]} |")
+        lines += ["", "Dominant source by temperature (N = " + ", ".join(map(str, FRAMES))
+                  + " where they differ):", ""]
+        for corner in corners_done:
+            parts = []
+            for temp in TEMPS:
+                doms = [r[11] for r in rows if r[0] == corner and r[2] == temp]
+                if not doms:
+                    continue
+                text = doms[0] if len(set(doms)) == 1 else ", ".join(doms)
+                parts.append(f"{temp:g} C {text}")
+            lines.append(f"- {corner}: " + "; ".join(parts) + ".")
         worst = max(rows, key=lambda r: abs(r[6]))
         lines += ["", f"Largest error after trim: {worst[6]:+.3f} K ({worst[0]}, N = {worst[1]}, "
                   f"{worst[2]:g} C), where {worst[11]} dominates."]

@@ -34,23 +34,23 @@ sim: rtl layout
 
 # ---- The converter's rows, outside CI -----------------------------------------------
 # convert and dsm at every corner and dsm's two mismatch samples at tt, one
-# thread each, 40 minutes to two hours of CPU a run, and the model's row
-# adc_model at every corner (seconds); printouts in build/converter/.
+# thread each, 40 minutes to two hours of CPU a run, and the model's loop row
+# adc_loop at every corner (seconds); printouts in build/converter/.
 CONV_RUNS := convert_tt convert_slow convert_fast dsm_tt dsm_slow dsm_fast
 .PHONY: converter
 
 converter: rtl layout
 	@mkdir -p build/converter
 	$(MAKE) -j 7 $(foreach r,$(CONV_RUNS),build/converter/$(r).log) build/converter/dsm_tt_samples.log \
-	    build/converter/adc_model.log
+	    build/converter/dsm_loop.log
 
 build/converter/%.log:
 	$(SIGNOFF) sim benches/converter.toml $(firstword $(subst _, ,$*)) --corner $(lastword $(subst _, ,$*)) \
 	    -j 1 --samples 0 --out build/converter/run_$* > $@
 
-# the model's row adc_model (model/dsm_bench.py): the dsmota deck and the model, seconds a corner
-build/converter/adc_model.log:
-	$(SIGNOFF) sim benches/converter.toml adc_model --corner tt,slow,fast -j 1 --out build/converter/run_adc_model > $@
+# the model's row adc_loop (model/dsm_bench.py): the dsmota deck and the model, seconds a corner
+build/converter/dsm_loop.log:
+	$(SIGNOFF) sim benches/converter.toml dsm_loop --corner tt,slow,fast -j 1 --out build/converter/run_dsm_loop > $@
 
 build/converter/dsm_tt_samples.log:
 	$(SIGNOFF) sim benches/converter.toml dsm --corner tt -j 1 --samples 2 --out build/converter/run_dsm_samples > $@

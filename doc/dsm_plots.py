@@ -50,7 +50,7 @@ def inl(folder, fig):
     bottom.set_ylabel("mu with residue - u (ppm)")
     bottom.set_xlabel("channel output x (V)")
     bottom.legend(fontsize=6, ncol=3, loc="lower left")
-    bottom.set_title("N = 160, loop's own error (row adc_model at most 50 ppm, dashed)", fontsize=8)
+    bottom.set_title("N = 160, loop's own error (row adc_loop at most 50 ppm, dashed)", fontsize=8)
 
 
 def noise(folder, fig):

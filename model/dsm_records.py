@@ -280,7 +280,7 @@ def record_inl(blocks, doc, target, command):
              "it is the quantization's. INL res and the gain and offset are those of mu with the "
              "residue 4 v2[N] added (as benches/dsm.py adds it), which takes the quantization "
              "out and leaves the loop's own error; error is the largest |mu_res - u|, the "
-             "figure of the adc_model row. Flagged counts the levels whose frame the "
+             "figure of the row adc_loop (benches/converter.toml). Flagged counts the levels whose frame the "
              "decimator would end with range_err.", "",
              "| corner | temp (C) | N | INL (LSB) | INL (ppm) | INL res (ppm) | gain (ppm) | "
              "offset (ppm) | error (ppm) | flagged | longest run |",

@@ -10,11 +10,11 @@ of its run and the block runs it read, and lists what failed.
 <!-- dsm-inl begin -->
 ## 1. INL over 2,000 input levels
 
-Run: `make dsm-inl`, which ran `python3 model/dsm_records.py inl build/dsm doc/dsm_records.md`, on 2026-12-25 08:07 UTC, commit bb7a4d1. Block runs read: `build/dsm/dsmota_tt` (2026-12-25 08:00 UTC), `build/dsm/dsmota_slow` (2026-12-25 08:01 UTC), `build/dsm/dsmota_fast` (2026-12-25 08:01 UTC), `build/dsm/comparator_tt` (2026-12-25 08:01 UTC).
+Run: `make dsm-inl`, which ran `python3 model/dsm_records.py inl build/dsm doc/dsm_records.md`, on 2026-12-25 08:22 UTC, commit 52c9726. Block runs read: `build/dsm/dsmota_tt` (2026-12-25 08:00 UTC), `build/dsm/dsmota_slow` (2026-12-25 08:01 UTC), `build/dsm/dsmota_fast` (2026-12-25 08:01 UTC), `build/dsm/comparator_tt` (2026-12-25 08:01 UTC).
 
 2,000 channel outputs x evenly from 0.80 to 1.52 V (u = x Cs1/(Cr1 vbg) = 0.4167 to 0.7917), one noise-free frame each, at each N. The OTA's gain at rest and with its outputs apart and its loop's unity-gain frequency come from dsmota at the corner and temperature; the comparator's offset is the worst of its six mismatch samples at tt (-2.100 mV; the six: -2.100, -1.113, -1.738, +2.065, +0.483, -0.298 mV), used at every corner; capacitors at their unit counts with no mismatch.
 
-INL is the largest distance of mu = result/(N(N-1)/2) from its least-squares line over the levels, in LSB of the result (1/(N(N-1)/2)) and in ppm of full scale; it is the quantization's. INL res and the gain and offset are those of mu with the residue 4 v2[N] added (as benches/dsm.py adds it), which takes the quantization out and leaves the loop's own error; error is the largest |mu_res - u|, the figure of the adc_model row. Flagged counts the levels whose frame the decimator would end with range_err.
+INL is the largest distance of mu = result/(N(N-1)/2) from its least-squares line over the levels, in LSB of the result (1/(N(N-1)/2)) and in ppm of full scale; it is the quantization's. INL res and the gain and offset are those of mu with the residue 4 v2[N] added (as benches/dsm.py adds it), which takes the quantization out and leaves the loop's own error; error is the largest |mu_res - u|, the figure of the row adc_loop (benches/converter.toml). Flagged counts the levels whose frame the decimator would end with range_err.
 
 | corner | temp (C) | N | INL (LSB) | INL (ppm) | INL res (ppm) | gain (ppm) | offset (ppm) | error (ppm) | flagged | longest run |
 |---|---|---|---|---|---|---|---|---|---|---|

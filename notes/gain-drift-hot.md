@@ -50,6 +50,9 @@ Attempts, gain_drift bench, 2026-12-25, each in a copy of the tree:
 | 2: mirror degeneration halved (rppd l 61.6 to 30.8 um) | | -0.074% | schematic |
 | 3: mirror degeneration a third (l 20.5 um) | | -0.065% | schematic |
 | 1 and 2 together | | -0.088% | schematic |
+| 4: X devices and Z copies at half width (120u/3u, ng 12) | -0.075% | -0.114% (slow -0.037%) | extracted |
+| 3 and 4 together | | -0.051% | schematic |
+| 3 with the X cascodes' gate lower (xmnc 4.8u) | +0.062% | +0.002% (slow +0.089%) | schematic |
 
 Attempt 2 at 125 C on the schematic core: white input noise 33.7 nV/rtHz
 at tt and 32.2 at fast (noise bench; 31.39 at tt in the CI run of 2a5152a,
@@ -59,11 +62,22 @@ Attempt 3's model breakdown at fast: Rx 2.20 ohm at -40 C and 2.98 at
 halves the share of Rx in the gain; together with attempt 2 it reads
 worse than attempt 2 alone, which was not traced.
 
+Attempt 4 raises n1 by the X devices' larger Vgs and gives the mirror its
+headroom without touching the drawn core, but the noise bench at fast,
+125 C stopped in its operating point ("timestep too small") and read 33.9
+and 35.6 nV/rtHz at tt and slow (31.39 and 34.30 in the CI run of
+2a5152a); the loop bench kept every margin (x_loop_margin 62.96 deg at
+fast, -40 C, least). The lower cascode gate balances the drift at fast by
+pushing the X devices towards triode when cold (gain 25.822 dB at both
+ends at fast, 25.795 dB cold at tt), so it overshoots at tt and slow.
+
 So the mirror's headroom is most of the drift at fast, and the rest is
 still the X loop: Rx rises by 0.8 ohm from -40 to 125 C with the
 degeneration a third. None of the attempts is taken into the design: each
-moves the drawn core (attempts 2 and 3) or the gain network and the trim
-DAC's span (attempt 1), and none meets 0.05% at fast. Next: the X cascode's
-headroom at 125 C and the tail current's rise with temperature, with a
-smaller degeneration drop kept within the noise rows. The row stands in
+moves the drawn core (attempts 2 and 3), the gain network and the trim
+DAC's span (attempt 1) or the noise bench's operating point (attempt 4),
+and none meets 0.05% at every corner. Next: attempts 3 and 4 together
+with the noise deck's operating point at fast mended, then the X
+cascodes' headroom at 125 C and the tail current's rise with
+temperature, with the degeneration drop kept within the noise rows. The row stands in
 signoff/pending with the committed design's figures.

@@ -77,7 +77,7 @@ blocks: rtl
 # The comparator's offset needs its mismatch samples; the rest run nominal.
 # conveyor_dc reads the core's devices by their schematic names.
 CROSSINGS       := ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs
-CROSS_BENCHES   := chopdrv demod startup startup_1ms conveyor_dc dac comparator lvlup func
+CROSS_BENCHES   := chopdrv demod startup startup_1ms conveyor_dc dac comparator lvlup func dsmclk dsmota
 CROSS_SAMPLES_comparator := 6
 CROSS_FLAGS_conveyor_dc  := --schematic
 CROSS_LOGS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)_$(c).log))

@@ -29,7 +29,12 @@ printouts land in build/crossings/BENCH_CORNER.log. Benches whose rows ask
 for -40 and 125 C (startup) ran at both temperatures at each crossing.
 
 The table gives each block's shortest bench and its figures at the four
-crossings.
+crossings. The converter's OTA and phase generator (dsmota, dsmclk) ran at the
+crossings on commit 480e44a, 2026-12-25, on their schematics; the dsmota
+rows ask for -40 and 125 C, so it ran at both at each crossing. The
+converter's whole chain (convert) and its modulator alone (dsm) did not run
+at the crossings: they run outside CI and have not gone through at slow and
+fast (doc/datasheet.md, section 12.4).
 
 | block (bench) | figure | ss_cold_3v6 | ff_hot_3v0 | ss_bcs | ff_wcs | need |
 |---|---|---|---|---|---|---|
@@ -56,6 +61,12 @@ crossings.
 | whole circuit (func) | gain reading the sensor, dB | 25.85 | 25.85 | 25.87 | 25.82 | 25.5 to 26.5 |
 | | calibration time, us | 45.5 | 45.5 | 45.5 | 45.5 | at most 100 |
 | | power, mW | 0.90 | 1.40 | 0.92 | 1.38 | 1.2 at tt only |
+| converter OTA (dsmota, -40 / 125 C) | DC gain with the first integrator's load, dB | 97.21 / 96.53 | 95.31 / 94.52 | 94.73 / 94.10 | 97.45 / 96.62 | at least 86 |
+| | phase margin, deg | 92.18 / 92.39 | 90.55 / 90.82 | 90.56 / 90.81 | 92.25 / 92.46 | at least 60 |
+| converter phases (dsmclk) | gap between the phase families, ns | 7.10 | 9.91 | 8.20 | 9.06 | at least 5 |
+| | early lead, ns | 1.53 | 2.76 | 1.97 | 2.19 | |
+| | chopping break-before-make, ns | 1.62 | 2.53 | 1.75 | 2.34 | |
+| | bit, decision and state errors | 0 | 0 | 0 | 0 | 0 |
 
 ## 3. Findings
 

@@ -437,3 +437,73 @@ committed settings (notes/convert-cost.md), more than CI's budget holds
 beside the channel's benches, so both benches run outside CI (`make
 converter`, benches/converter.toml). The ratio and offset of the modulator
 (adc_ratio, adc_offset) are not measured yet.
+
+### 12.5 Reading a temperature
+
+A frame gives mu = result / (N (N - 1) / 2): 12,720 at N = 160, 204,480 at
+640 and 3,275,520 at 2560. The channel's output is G ln(8) kT/q and full
+scale is 1.6 vbg, so the reading is proportional to absolute temperature:
+
+    T = mu * 1.6 vbg * q / (G ln(8) k)          (kelvin)
+
+With the nominal G = 20 and vbg = 1.2 V this is T = 535.7 K * mu, before
+any trim. A one-point trim reads mu_0 at a known temperature T_0 and keeps
+the ratio:
+
+    T = T_0 * mu / mu_0                          (kelvin)
+
+which takes out the channel's absolute gain and vbg's absolute value (vbg
+held constant), and leaves the gain's drift over temperature, the
+converter's own errors and vbg's drift (section 12.6).
+
+Worked example, from the whole-chain run of section 12.4 (bench convert, tt,
+2026-12-25, sensor at 27 C): result 7117 at N = 160, so mu_0 = 7117 / 12720
+= 0.559513. Before trim it reads 535.7 K * 0.559513 = 299.75 K, 26.60 C
+with vbg at 1.2 V (the bench prints 26.52 C with the frame's average of vbg
+behind its 1 kohm). Trimmed at T_0 = 300.15 K (27 C), the constant is
+300.15 / 0.559513 = 536.45 K, and a later frame at N = 160 with result 8000
+reads 536.45 K * 8000 / 12720 = 337.39 K, 64.24 C.
+
+### 12.6 Accuracy of a reading, one-point trim at 27 C
+
+The table gives each source of error of a reading trimmed at 27 C, referred
+to temperature at 125 C (398 K), measured on transistors where a bench has
+run and modelled where not. The model is model/dsm_model.py (the loop
+bit-true with the decimator's weights, the OTA's gain from the dsmota bench,
+the comparator's offset and kT/C noise); its records are in
+doc/dsm_records.md.
+
+| source | figure | at 125 C | from | target |
+|---|---|---|---|---|
+| channel gain drift, -40 to 125 C | -0.140, -0.087, -0.335 % at tt, slow, fast | -0.68, -0.56, -1.45 K (N = 640) | measured: bench gain_drift, 2026-12-25; the K from the dsm-temp record (gain at six temperatures, commit bb7a4d1) | at most 0.05 % (0.2 K), not met (notes/gain-drift-hot.md) |
+| channel residual offset | 0.26 to 0.63 uV over the mismatch run | 0.003 K | measured: chan, run H (section 5) | at most 2 uV |
+| converter offset | 0.71 to 0.74 uV (the OTA's leak alone, tt, -40 and 125 C) | 0.004 K | model: bench dsm_loop (benches/converter.toml), 2026-12-25; not measured: bench dsm has not run through | at most 2 uV |
+| converter gain drift (leak, A0 over temperature) | -0.0021, -0.0033, -0.0022 K at 125 C (tt, slow, fast) | 0.003 K | model: dsm-temp record | at most 100 ppm (0.04 K) |
+| chopping pattern through the weights | convert_err -0.0045 % at tt, against the channel output at the sampling instants | | measured: convert at tt, 2026-12-25 (section 12.4) | 0 with frames on outer edges |
+| quantization and kT/C noise, N = 640 | 9.9 ppm rms of mu with the residue | 5.5 mK rms | model: dsm-noise record | 0.01 K |
+| vbg drift | the system's | | | stated beside the reading |
+
+The channel's gain drift bounds a reading: it takes 0.56 to 1.45 K at
+125 C, where every other source is below 0.01 K at N = 640. Its cause is the X node's
+resistance on the side that the sensor's signal starves, which rises when
+hot as the mirror under n1 runs out of headroom (notes/gain-drift-hot.md,
+with four attempts, none yet taken into the design).
+
+The records take the channel's gain from the gain bench, which averages
+the output over an outer period and so includes the chopped settling loss
+(1.76 % at tt, 27 C, model bench). The converter samples the settled output:
+at tt, 27 C the convert run reads mu 0.55951 where the record's averaged
+gain gives about 0.5504. A one-point trim takes out the constant part; the loss
+moves by about 0.06 % over temperature (notes/gain-drift-hot.md), which the
+records count and the converter would see only in part.
+
+Figure 6 shows the INL of the result (quantization) and the loop's own
+error with the residue; figure 7 the conversion noise against N at 125 C;
+figure 8 the reading's error after the trim at each corner. Each is drawn by
+doc/dsm_plots.py from the records named in doc/dsm_records.md.
+
+![Figure 6: INL and the loop's own error](dsm_inl.png)
+
+![Figure 7: conversion noise against N](dsm_noise.png)
+
+![Figure 8: reading error after a one-point trim at 27 C](dsm_temp.png)

@@ -176,9 +176,10 @@ and its test.
      - The model's gain uses fixed unit counts and a lone rppd unit, so the
        planted Ro-count fault moves the transistors and not the model.
      - medium
-     - Not fixed yet: Ri and Ro measured as built in the block runs, and a
-       fault that the model follows, are the converter's model work.
-     - Pending (signoff/pending, key dsm_model).
+     - Ri and both Ro halves measured on the conveyor's netlist at each
+       corner (deck model_r of model/bench.py); the model's gain uses them;
+       the Ro-count fault is now caught by the new row model_chopped_gain.
+     - Rows model_gain and model_chopped_gain, fault ro_count (run I).
    * - R4.2
      - The leg-skew rows read one gate net for both legs, so they measure the
        turn-on spread that the signal sets (5.9-10.7 ps).
@@ -355,11 +356,14 @@ their commit; all are of 2026-12-24.
        Whole CI run on commit 7012aa1: 27.3 minutes on 8 cores.
 
    * - R4.1
-     - not run
-     - open
-     - The model's unit counts are unchanged; Ri and Ro as built and a
-       fault the model follows belong to the converter's model (pending
-       key dsm_model).
+     - model bench and fault ro_count (run I); tests/test_model.py
+     - closed
+     - Ri 2503.2 ohm and each Ro half 25032 ohm at tt (ratio 20.0001),
+       measured as built. With one Ro half of nine units the model follows
+       the transistors (model_gain stays met) and its chopped gain leaves
+       the 25.5-26.5 dB window, so row model_chopped_gain fails:
+       25.387-25.409 dB at the three corners in ``signoff sim`` runs on
+       2026-12-25; the run I figure is in the datasheet, section 11.
    * - R4.2
      - chopdrv and chopdrv_zero (run G)
      - closed

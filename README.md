@@ -205,7 +205,11 @@ benches at the locked corners and `make known` the known-answer runs of
 chan; their printouts land in build/. `make model-drift`, `make
 model-ripple` and `make model-mismatch` run the model's long records
 (doc/model.md), and `make plots` draws the datasheet's curves after a
-`make test`.
+`make test`. The converter's model (model/dsm_model.py) has its own: `make
+dsm-inl`, `make dsm-noise` and `make dsm-temp` (INL over 2,000 levels,
+noise against N, and the temperature read after a one-point trim, in
+doc/dsm_records.md), and `make converter` runs the converter's whole-chain
+and modulator benches and the model's loop row (benches/converter.toml).
 
 ## 6. Tools
 
@@ -226,7 +230,7 @@ what the package registries serve.
 | layout/ | core.py (the drawn core) and rules.py (own check of LU.b and the wide-metal spacing) |
 | rtl/ | tsia_cal.sv, tsia_dec.sv, their top tsia_logic.sv, the co-simulation wrappers, build rules, and the Icarus bench and reset test in rtl/bench/ |
 | flow/ | the stock OpenROAD flow of tsia_logic: configuration, constraints and the script that prints its figures |
-| model/ | the model of errors and noise (tsia_model.py), its command bench, block decks and long records |
+| model/ | the channel's model of errors and noise (tsia_model.py) and the converter's (dsm_model.py), their command benches, block decks and long records |
 | benches/ | ngspice decks, their measurement files (.meas), shared includes and the crossing corners |
 | signoff/ | tsia.toml (channel), core.toml (drawn core), the locked limits and the pending list |
 | tests/ | measurement tests (pytest), their decks in tests/cases/ and the planted faults in tests/faults/ |

@@ -203,6 +203,18 @@ def inj_parameters(v):
 
 # ---- The bench ----------------------------------------------------------------------------
 
+
+def print_figures(tag, pairs):
+    """Print each figure as "name = value"; a figure that is not finite fails (exit 1)."""
+    for name, value in pairs:
+        if not math.isfinite(value):
+            print(f"{tag}: figure {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in pairs:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     with_gain = "--no-gain" not in argv
     try:
@@ -274,12 +286,7 @@ def main(argv):
             ("span_pos_model_mv", span_pos * 1e3), ("span_neg_model_mv", span_neg * 1e3),
             ("vos_pre_model_mv", dc["vos_pre"] * 1e3), ("code_model", code),
             ("vos_cal_model_mv", abs(cal) * 1e3)]
-    for name, value in out:
-        if not math.isfinite(value):
-            print(f"model: figure {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", out)
 
 
 if __name__ == "__main__":

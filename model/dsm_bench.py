@@ -15,7 +15,6 @@ transistors' frames), which needs the dsm bench. The comparator's offset is left
 residue and not mu with the residue (tests/test_dsm_model.py). Any failed
 run, error line or missing figure exits 1.
 """
-import math
 import os
 import sys
 from pathlib import Path
@@ -57,12 +56,7 @@ def main():
     out = [("ota_gain_db", ota["ota_gain_db"]), ("ota_gain_swing_db", ota["ota_gain_swing_db"]),
            ("ota_ugf_mhz", ota["ota_ugf_mhz"]), ("loop_err_ppm", err_ppm),
            ("loop_ratio_pct", ratio_pct), ("loop_offset_uv", offset_uv)]
-    for name, value in out:
-        if not math.isfinite(value):
-            print(f"dsm_loop: figure {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.print_figures("dsm_loop", out)
 
 
 if __name__ == "__main__":

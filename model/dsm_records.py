@@ -17,7 +17,6 @@ recorded as a failure in the section and the record goes on without it;
 the exit status is 1 when anything failed.
 """
 import argparse
-import csv
 import datetime
 import math
 import re
@@ -30,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dsm_model as dm            # noqa: E402
+from records import write_csv     # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*"
@@ -136,12 +136,6 @@ def corner_params(blocks, corner, temp, vos, failures, noise=False):
 
 # ---- Output -----------------------------------------------------------------------------
 
-def write_csv(path, header, rows):
-    with open(path, "w", newline="") as handle:
-        out = csv.writer(handle)
-        out.writerow(header)
-        for row in rows:
-            out.writerow([f"{x:.6g}" if isinstance(x, float) else x for x in row])
 
 
 def git(*args):

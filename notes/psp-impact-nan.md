@@ -61,6 +61,10 @@ fast at 44.5006 us, the first strobe, until the logic's output bridges got
 KLU left the slow stop at 3.10228 us unchanged; cshunt 1e-16 moved it to
 5.48 us, method=trap to 3.44 us, and maxord 1 stopped at 0.2 ns.
 
+The dsm deck with trtol 4 (the value the decks with the logic take) in a
+copy of benches/dsm.py, 2026-12-25: tt stopped at 72.5 us (vbg, 414 user
+s), slow at 7.27 us (vbg, 11 s) and fast at 36.5 us (clk, 189 s).
+
 Fix: none in the project. The kit's model and ngspice are not the
 project's to change, and switching impact ionization off in a bench would
 change the transistors that the rows judge. The decks keep reltol 1e-4 and

@@ -48,6 +48,7 @@ Attempts, gain_drift bench, 2026-12-25, each in a copy of the tree:
 | as committed | -0.140% | -0.335% (schematic -0.333%) | extracted |
 | 1: Ri 5 kohm (two halves of one unit), Ro/2 twenty units | -0.080% | -0.176% | extracted |
 | 2: mirror degeneration halved (rppd l 61.6 to 30.8 um) | | -0.074% | schematic |
+| 2, drawn (layout/core.py with the same length; signoff/core.toml passed) | -0.054% | -0.075% (slow -0.055%) | extracted |
 | 3: mirror degeneration a third (l 20.5 um) | | -0.065% | schematic |
 | 1 and 2 together | | -0.088% | schematic |
 | 4: X devices and Z copies at half width (120u/3u, ng 12) | -0.075% | -0.114% (slow -0.037%) | extracted |
@@ -61,6 +62,14 @@ Attempt 3's model breakdown at fast: Rx 2.20 ohm at -40 C and 2.98 at
 125 C (0.068% of the gain), settling loss 1.619% and 1.603%. Attempt 1
 halves the share of Rx in the gain; together with attempt 2 it reads
 worse than attempt 2 alone, which was not traced.
+
+Attempt 2 drawn: the gain bench at -40 and 125 C read 25.840-25.876 dB,
+the loop bench kept every margin (x_loop_margin 57.94 deg at fast, -40 C,
+least; at least 50), and the noise bench read 33.7 and 35.2 nV/rtHz at tt
+and slow, but at fast, 125 C its operating point failed (gmin and source
+stepping, then the transient start), as with attempt 4: the noise deck
+starts from DC supplies, and each change to the X loop tried here moved
+its operating point out of reach at that corner.
 
 Attempt 4 raises n1 by the X devices' larger Vgs and gives the mirror its
 headroom without touching the drawn core, but the noise bench at fast,

@@ -20,8 +20,10 @@ name holds runs of its own (a fault's rerun of its bench) is not counted,
 since its time is theirs. Runs are grouped by the folder that
 holds their folder (configuration, fault, bench). What the run folders
 do not hold (the measurement tests, layout, extraction, signoff's own work)
-is the total less their sum. A folder with a command line and no log, no
-run at all, or a total that is not a positive number is an error.
+is the total less their sum; where the runs' wall times add up to more than
+the total, that is said and the rest is not given. A folder with a command
+line and no log, no run at all, or a total that is not a positive number is
+an error.
 """
 import os
 import sys
@@ -73,7 +75,15 @@ def table(found, user_min):
         lines.append(f"| {group} | {count[group]} | {minutes:.1f} | {100 * minutes / user_min:.1f}% |")
     rest = user_min - runs_min
     lines.append(f"| all run folders | {sum(count.values())} | {runs_min:.1f} | {100 * runs_min / user_min:.1f}% |")
-    lines.append(f"| the rest (tests, layout, extraction, signoff) | | {rest:.1f} | {100 * rest / user_min:.1f}% |")
+    if rest >= 0:
+        lines.append(f"| the rest (tests, layout, extraction, signoff) | | {rest:.1f} | {100 * rest / user_min:.1f}% |")
+    else:
+        # wall times that add up to more than the CPU time
+        lines.append("| the rest (tests, layout, extraction, signoff) | | not known | |")
+        lines += ["", f"The run folders' wall times add up to {runs_min:.1f} minutes, "
+                  f"{-rest:.1f} more than the run's {user_min:.1f} user CPU-minutes: some runs "
+                  "took longer than their CPU time, for a core or for something else, so "
+                  "their minutes overstate it, and the rest cannot be told from them."]
     return lines
 
 

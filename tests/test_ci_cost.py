@@ -37,6 +37,23 @@ def test_groups_sum_and_order(tmp_path):
     assert lines[5].endswith("| | 3.0 | 30.0% |")
 
 
+def test_overlapping_runs_leave_the_rest_unknown(tmp_path):
+    # 7 wall minutes against 5 CPU-minutes: the runs waited for cores
+    make_run(tmp_path, "tsia/spec/chan", "tt_s1", 300)
+    make_run(tmp_path, "tsia/faults/ro_count/run/spec/model", "tt", 120)
+    lines = ci_cost.table(ci_cost.runs(tmp_path), 5.0)
+    assert lines[4] == "| all run folders | 2 | 7.0 | 140.0% |"
+    assert lines[5] == "| the rest (tests, layout, extraction, signoff) | | not known | |"
+    assert "add up to 7.0 minutes, 2.0 more than the run's 5.0" in lines[7]
+
+
+def test_rest_exactly_zero_is_given(tmp_path):
+    make_run(tmp_path, "tsia/spec/chan", "tt", 120)
+    lines = ci_cost.table(ci_cost.runs(tmp_path), 2.0)
+    assert lines[4].endswith("| | 0.0 | 0.0% |")
+    assert len(lines) == 5
+
+
 def test_fault_wrapper_counts_once(tmp_path):
     # a fault's run.log spans the bench runs in its run/ folder
     fault = make_run(tmp_path, "tsia/faults", "ro_count", 300)

@@ -41,31 +41,33 @@ hand, and every bench simulates its extracted netlist.
 
 ## 3. Results
 
-The table below is `spec/table.md` of `signoff run` on commit 2a5152a, run
-by `.ci/run` in a clean clone with HOME unset on 2026-12-25 (22.0 minutes on
-8 cores, 119.9 user CPU-minutes, 458 measurement tests passed). Both
-configurations ended in SIGNOFF PASS: every row of signoff/tsia.toml was met
-(39 of 39), all three planted faults of the channel and the one of the core
-were caught, and signoff/pending holds only the converter's parts that run
-outside CI or are not built yet, a note on a locked row's wording and two
-notes meant for the shared tool notes; its row for the CI budget was removed
-after the run, whose 119.9 CPU-minutes are within the 120 that leave the
-converter's benches a share of the 150. The 119.9 CPU-minutes are inside the
-budget of 150; cmrr_sig, whose deck did not change, ran 27% faster a run
-than in the CI run of d0715ed (168.4 CPU-minutes), so part of the drop is
-the machine's pace and part the channel decks' digital clock and solver
-(notes/bench-cpu-budget.md). The run's CPU by bench is in doc/ci_cost.md.
-The core is drawn, and every bench simulates its extracted netlist; the
-other blocks are schematics with estimated wire loads, which is why
-signoff's Status reads "on the schematic". The model bench's figures (gain
-error, chopped noise) come from the model, and the chopped noise is an
-estimate from .noise. The pre-trim offset is read at mid-code with the half
-element on, as the logic holds them during its wait. The converter's rows in
-this table are its OTA loop and its phase generator; its whole-chain and
-modulator rows run outside CI, and the whole-chain runs that have gone
-through (tt) are in the datasheet, section 12.4. The datasheet
-(doc/datasheet.md, section 5) gives this run as least, typical and greatest
-values with their conditions.
+The table below is `spec/table.md` of `signoff run` on commit df16727, run
+by `.ci/run` in a clean clone with HOME unset on 2026-12-25 (27.4 minutes on
+8 cores, 139.1 user CPU-minutes, 537 measurement tests passed).
+signoff/core.toml ended in SIGNOFF PASS and signoff/tsia.toml in SIGNOFF
+OPEN: 40 of its 41 rows were met, and the one missed, the gain's drift from
+-40 to 125 C (gain_drift, -0.335 % at fast against 0.05 %), stands in
+signoff/pending with four recorded attempts (notes/gain-drift-hot.md). All
+five planted faults of the channel and converter and the one of the core
+were caught. signoff/pending also holds the converter's parts that run
+outside CI or are not built yet, a tool row, a note on a locked row's
+wording and two notes meant for the shared tool notes. The 139.1
+CPU-minutes are inside the budget of 150; against the CI run of 2a5152a
+(119.9) they hold the new gain_drift bench (3.1 minutes of run time), the
+converter's two faults, the model's network deck and 79 more tests, and the
+machine's pace: chan ran 6% and cmrr_sig, whose deck did not change, 20%
+slower a run. The run's time by bench is in doc/ci_cost.md. The core is
+drawn, and every bench simulates its extracted netlist; the other blocks
+are schematics with estimated wire loads, which is why signoff's Status
+reads "on the schematic". The model bench's figures (gain error, chopped
+noise, the model's chopped gain) come from the model, and the chopped noise
+is an estimate from .noise. The pre-trim offset is read at mid-code with
+the half element on, as the logic holds them during its wait. The
+converter's rows in this table are its OTA loop and its phase generator;
+its whole-chain and modulator rows run outside CI, and the whole-chain runs
+that have gone through (tt) are in the datasheet, section 12.4. The
+datasheet (doc/datasheet.md, section 5) gives this run as least, typical
+and greatest values with their conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +86,7 @@ values with their conditions.
 | Phase margin of each conveyor's X follower loop, the worse of the two | at least 50 | 62.086 | deg | fast temp=-40 | 62.086 | 78.545 | met on the schematic |
 | Phase margin of the output common-mode feedback loop | at least 50 | 64.989 | deg | fast temp=125 | 64.989 | 72.036 | met on the schematic |
 | Bias start-up from zero current: supply ramp start to reference current within 5% of final | at most 20 | 7.5635 | us | slow temp=125 | 5.6521 | 7.5635 | met on the schematic |
-| Model gain against the transistors' gain at the same corner | at most 2 | 0.17376 | % | slow | 0.13712 | 0.17376 | met on the schematic |
+| Model gain against the transistors' gain at the same corner | at most 2 | 0.17356 | % | slow | 0.13708 | 0.17356 | met on the schematic |
 | Self-checking bench of the calibration logic around its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic: DRC, antenna and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -92,6 +94,7 @@ values with their conditions.
 | Setup slack at the fast corner with a 5% derate | at least 0 | 797.26 | ns | tt | 797.26 | 797.26 | met |
 | Hold slack at the slow corner with a 5% derate | at least 0 | 0.3172 | ns | tt | 0.3172 | 0.3172 | met |
 | Hold slack at the fast corner with a 5% derate | at least 0 | 0.0982 | ns | tt | 0.0982 | 0.0982 | met |
+| Chopped gain at 125 C against -40 C at mid-code, reading the sensor, one run | at least -0.05, at most 0.05 | -0.33452 | % | fast | -0.33452 | -0.086715 | missed on the schematic |
 | Gain with the trim forced to code 0, reading the sensor | at least 25.5, at most 26.5 | 25.831 | dB | slow temp=125 | 25.831 | 25.879 | met on the schematic |
 | Gain with the trim forced to code 63, reading the sensor | at least 25.5, at most 26.5 | 25.828 | dB | slow temp=125 | 25.828 | 25.873 | met on the schematic |
 | Trim reach at code 0, input-referred correction (raises the output) | at least 16 | 16.641 | mV | fast temp=-40 sample 2 | 16.641 | 18.556 | met on the schematic |
@@ -111,6 +114,7 @@ values with their conditions.
 | Modulator OTA's DC gain with the first integrator's load | at least 86 | 95.332 | dB | fast temp=125 | 95.332 | 96.825 | met on the schematic |
 | Phase margin of the first integrator's loop, load kept, double injection | at least 60 | 90.703 | deg | fast temp=-40 | 90.703 | 92.299 | met on the schematic |
 | Least gap between the sampling and integrating phase families at the switch gates | at least 5 | 7.5661 | ns | fast | 7.5661 | 9.7003 | met on the schematic |
+| Chopped gain of the model, from Ri and Ro measured as built (26 dB within 0.5 dB) | at least 25.5, at most 26.5 | 25.831 | dB | slow | 25.831 | 25.854 | met on the schematic |
 
 The drawn core alone (`signoff/core.toml`, same run): zero DRC errors in the
 kit's deck (signoff ran no antenna rules on it), an LVS match, 31,286 um2,
@@ -240,20 +244,29 @@ what the package registries serve.
 ## 8. Status
 
 The channel is on transistors with the core drawn, extracted and simulated
-in every bench, and every row of the specification is met (section 3). The
-converter is built as a first cut on transistors: its leaves (dsmota,
+in every bench, and every row of the specification's locked limits is met
+(section 3). The project's own row on the gain's drift from -40 to 125 C is
+not: -0.140, -0.087 and -0.335 % at tt, slow and fast against 0.05 %, which
+after a one-point trim at 27 C reads 0.56 to 1.45 K low at 125 C and bounds
+how well a reading measures temperature (doc/datasheet.md, 12.6). Its
+cause, the X node's resistance rising when hot as the mirror under n1 runs
+out of headroom, and four attempts are in notes/gain-drift-hot.md.
+
+The converter is built as a first cut on transistors: its leaves (dsmota,
 dsmnet, dsmclk, dsmbias, lvldown), the parents dsm.sp and tsia_adc.sp, the
-decimator and the logic top with its bench, reset test and stock flow. Its
-OTA loop and phase generator are judged in CI. Its whole-chain bench
-(`convert`) and modulator bench (`dsm`) run outside CI from
-benches/converter.toml (`make converter`): a convert run costs 85
-CPU-minutes at tt with the committed settings, and the modulator decks stop
+decimator and the logic top with its bench, reset test and stock flow, its
+model (model/dsm_model.py) with its long records (doc/dsm_records.md), and
+two planted faults. Its OTA loop and phase generator are judged in CI and
+ran at the four crossings. Its whole-chain bench (`convert`) and modulator
+bench (`dsm`) run outside CI from benches/converter.toml (`make
+converter`): a convert run costs 85 CPU-minutes at tt, of which the frame
+of 160 cycles is about 53 (notes/convert-cost.md), more than CI's budget of
+150 holds beside the 139.1 of the present CI, and the modulator decks stop
 with "timestep too small" at most corners (notes/psp-impact-nan.md). Both
-convert runs that went through, at tt, read the sensor within 0.0045% of the
-channel output (doc/datasheet.md, 12.4). Their rows stand in
-`signoff/pending` with the converter's model, faults and drawing, which are
-not built yet. CI takes 119.9 CPU-minutes against a budget of 150
-(doc/ci_cost.md); with a convert run at tt it would take about 205. The
-review findings and the runs that close them are in `doc/design_review.rst`,
-the range crossings in `doc/crossings.md`, and design failures met on the
-way in `notes/`.
+convert runs that went through, at tt, read the sensor within 0.0045% of
+the channel output (doc/datasheet.md, 12.4). Their rows, the model's row
+against the transistors (adc_model), the converter at the crossings and
+its conversion lengths on transistors stand in `signoff/pending` with its
+drawing. The review findings and the runs that close them are in
+`doc/design_review.rst`, the range crossings in `doc/crossings.md`, and
+design failures met on the way in `notes/`.

@@ -362,8 +362,8 @@ their commit; all are of 2026-12-24.
        measured as built. With one Ro half of nine units the model follows
        the transistors (model_gain stays met) and its chopped gain leaves
        the 25.5-26.5 dB window, so row model_chopped_gain fails:
-       25.387-25.409 dB at the three corners in ``signoff sim`` runs on
-       2026-12-25; the run I figure is in the datasheet, section 11.
+       25.387-25.409 dB at the three corners in run I (datasheet, section
+       11).
    * - R4.2
      - chopdrv and chopdrv_zero (run G)
      - closed
@@ -403,13 +403,16 @@ their commit; all are of 2026-12-24.
      - A0 95.33-96.83 dB, margin 90.7-92.3 deg at every corner, -40 and
        125 C. adc_offset needs ``dsm``, which has not run through.
    * - P4.4
-     - run H, ``doc/ci_cost.md``
+     - runs H and I, ``doc/ci_cost.md``, ``notes/convert-cost.md``
      - open for the converter
-     - 119.9 user CPU-minutes against 150, within the 120 that leave the
-       converter a share; chan 25% cheaper a run from its digital clock, 1 ns
-       output bridges and KLU, the rest the machine's pace (cmrr_sig,
-       unchanged, 27% faster than in run G). A convert run costs 85
-       CPU-minutes at tt, so the converter's benches stay outside CI.
+     - Run H: 119.9 user CPU-minutes against 150, within the 120 that leave
+       the converter a share. Run I: 139.1, with the gain_drift bench, the
+       converter's faults and the machine's pace (cmrr_sig, unchanged, 20%
+       slower a run than in run H). A convert run costs 85 CPU-minutes at
+       tt, of which the frame of 160 cycles is about 53 (863 accepted
+       points, 4.8 Newton iterations a point and 3.3 ms an iteration in a
+       cut run at tt), so convert_tt does not fit beside the channel's
+       benches and the converter's benches stay outside CI.
    * - P4.5
      - not run
      - open
@@ -417,7 +420,8 @@ their commit; all are of 2026-12-24.
 
 Run G is the CI run of commit d0715ed (2026-12-25, clean clone, HOME
 unset, 8 cores). Run H is the CI run of commit 2a5152a (2026-12-25, clean
-clone, HOME unset, 8 cores, nothing else running beside it).
+clone, HOME unset, 8 cores, nothing else running beside it). Run I is the CI run of commit df16727 (2026-12-25, clean clone, HOME
+unset, 8 cores, nothing else running beside it).
 
 4. Not run
 ==========

@@ -202,6 +202,16 @@ def failure_lines(failures):
         "\n".join(f"- {f}" for f in failures) + "\n"
 
 
+def finish_section(doc, name, lines, alt, failures):
+    """Close a record with its plot and failures, write it into DOC and print it.
+
+    Returns the record's exit status: 1 when anything failed."""
+    lines = lines + ["", f"![{alt}]({name.replace('-', '_')}.png)", "", failure_lines(failures)]
+    write_section(doc, name, "\n".join(lines))
+    print("\n".join(lines))
+    return 1 if failures else 0
+
+
 # ---- INL over 2,000 levels ---------------------------------------------------------------
 
 def line_fit(u, mu):
@@ -294,10 +304,7 @@ def record_inl(blocks, doc, target, command):
                   "(Cs1 + Cr1 + Cp1)/Ci1 and 1/A rising with the output's swing; the INL of "
                   "the result beyond it is its quantization. The comparator's offset moves "
                   "the result by -4 vos/S2 counts (S2 = 0.96 V) and not mu with the residue."]
-    lines += ["", "![INL](dsm_inl.png)", "", failure_lines(failures)]
-    write_section(doc, "dsm-inl", "\n".join(lines))
-    print("\n".join(lines))
-    return 1 if failures else 0
+    return finish_section(doc, "dsm-inl", lines, "INL", failures)
 
 
 # ---- Conversion noise against N at 125 C ----------------------------------------------------
@@ -372,10 +379,7 @@ def record_noise(blocks, doc, target, command):
                   "quantization's own rms (LSB/sqrt(12)) from N = "
                   f"{min(by_noise) if by_noise else 'none'} on; below, a frame's reading is "
                   "set by its quantization, which the noise partly dithers."]
-    lines += ["", "![noise](dsm_noise.png)", "", failure_lines(failures)]
-    write_section(doc, "dsm-noise", "\n".join(lines))
-    print("\n".join(lines))
-    return 1 if failures else 0
+    return finish_section(doc, "dsm-noise", lines, "noise", failures)
 
 
 # ---- Temperature read after a one-point trim -------------------------------------------------
@@ -483,10 +487,7 @@ def record_temp(blocks, doc, target, command):
         worst = max(rows, key=lambda r: abs(r[6]))
         lines += ["", f"Largest error after trim: {worst[6]:+.3f} K ({worst[0]}, N = {worst[1]}, "
                   f"{worst[2]:g} C), where {worst[11]} dominates."]
-    lines += ["", "![temperature read](dsm_temp.png)", "", failure_lines(failures)]
-    write_section(doc, "dsm-temp", "\n".join(lines))
-    print("\n".join(lines))
-    return 1 if failures else 0
+    return finish_section(doc, "dsm-temp", lines, "temperature read", failures)
 
 
 def main(argv):

@@ -76,24 +76,26 @@ def test_stand_in_at_mid_code(tmp_path):
     assert figures["failures"] > 100
 
 
-def test_fault_patch(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl" / "tsia_cal.sv").write_text(RTL.read_text())
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True,
+def run_patched(tmp_path, part, source, patch):
+    """The quick subset of PART on a copy of SOURCE with the planted PATCH applied."""
+    copy = tmp_path / "rtl" / source.name
+    copy.parent.mkdir()
+    copy.write_text(source.read_text())
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True,
                    capture_output=True)
-    code, figures, _ = run_benches(tmp_path, "--quick", "cal", "--only", "logic",
-                                   *sources(cal=tmp_path / "rtl" / "tsia_cal.sv"))
+    code, figures, _ = run_benches(tmp_path, "--quick", part, "--only", "logic",
+                                   *sources(**{part: copy}))
+    return code, figures
+
+
+def test_fault_patch(tmp_path):
+    code, figures = run_patched(tmp_path, "cal", RTL, FAULT)
     assert code == 0
     assert figures["failures"] > 100
 
 
 def test_decimator_fault_patch(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl" / "tsia_dec.sv").write_text(DEC.read_text())
-    subprocess.run(["patch", "-p1", "-i", str(DEC_FAULT)], cwd=tmp_path, check=True,
-                   capture_output=True)
-    code, figures, _ = run_benches(tmp_path, "--quick", "dec", "--only", "logic",
-                                   *sources(dec=tmp_path / "rtl" / "tsia_dec.sv"))
+    code, figures = run_patched(tmp_path, "dec", DEC, DEC_FAULT)
     assert code == 0
     assert figures["failures"] > 0
 
